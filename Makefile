@@ -1,0 +1,53 @@
+# gwaro-slicer: build, test and demo. `make test` is the project's test command (.ci/run calls it).
+PYTHON  ?= python3
+IVERILOG ?= iverilog
+BUILD   := build
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all test pytest rtl-test signoff demo sizing clean check-generated
+
+all: $(BUILD)/cal_fsm_cosim.vvp check-generated
+
+# The calibration logic compiled for ngspice's d_cosim (Icarus, ivlng): the cal, pattern and idle
+# benches name this file in their sim_args.
+$(BUILD)/cal_fsm_cosim.vvp: rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -o $@ rtl/cal_fsm_cosim.sv rtl/cal_fsm.sv
+
+# Generated files are committed; this fails if one is out of date with its generator.
+check-generated:
+	$(PYTHON) benches/manchester.py | cmp -s - benches/pattern_src.inc || \
+	  { echo "benches/pattern_src.inc is not what benches/manchester.py makes: run make regenerate"; exit 1; }
+
+regenerate:
+	$(PYTHON) benches/manchester.py > benches/pattern_src.inc
+
+# The plain Icarus test of the logic: reset with every output known, one search to a known code.
+rtl-test:
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -o $(BUILD)/tb_cal_fsm.vvp rtl/tb_cal_fsm.sv rtl/cal_fsm.sv
+	vvp -n $(BUILD)/tb_cal_fsm.vvp
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Sign-off: every configuration in signoff/. Only a last line SIGNOFF PASS is signed off; OPEN
+# means that everything that failed stands in signoff/pending.
+signoff: all
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+test: all pytest rtl-test signoff
+
+# The main job: calibrate and slice the Manchester pattern at tt; print the chips; plot OUT.
+demo: all
+	signoff sim signoff/slicer.toml pattern --corner tt
+	$(PYTHON) benches/plot_pattern.py build/signoff/slicer.sim.pattern/spec/pattern/tt $(BUILD)/demo/pattern.png
+
+# Regenerates the committed gm/ID and delay tables (a few minutes).
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,19 @@
+* slicer_analog: the whole analog chain of gwaro-slicer, trim word on pins (a level above the leaves).
+* Instance list only: the decks .include the leaf blocks and analog/gain_stage.sp beside this file.
+* Signs (architecture section 1): V(OUTP)-V(OUTN) = +20 (V(INP)-V(INN)); OUT = 1 when that is above
+* the comparator's trip; a higher trim code raises the trip.
+* Ports: supplies; chain input; VREF = VDD/2 (gates only); IBIAS 200 nA into the pin; OUT (logic);
+* the logic's controls CAL_SHORT CAL_RESET OTA_HOLD (1 = VDD) and the trim word T5 (MSB) .. T0.
+.subckt slicer_analog VDD VSS INP INN VREF IBIAS OUT CAL_SHORT CAL_RESET OTA_HOLD T5 T4 T3 T2 T1 T0
+Xbias  VDD VSS IBIAS VBN VBP bias
+Xgain  VDD VSS INP INN OUTP OUTN VREF VBN VBP CAL_SHORT CAL_RESET OTA_HOLD gain_stage
+Xrep   VDD VSS VREF VBN NCTL PCTL replica_bias
+Xcmp   VDD VSS OUTP OUTN OUT TP TN NCTL PCTL comparator
+Xdac   VDD VSS VBN T0 T1 T2 T3 T4 T5 TP TN trim_dac
+* wire load estimate: the stage outputs run from the gain stage to the comparator, about 100 um of
+* metal 2 each (0.1 fF/um with fringe), plus the bias and control lines to the comparator core
+Cw_outp OUTP VSS 10f
+Cw_outn OUTN VSS 10f
+Cw_nctl NCTL VSS 10f
+Cw_pctl PCTL VSS 10f
+.ends slicer_analog

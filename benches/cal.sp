@@ -1,0 +1,43 @@
+cal: calibration from a supply ramp with the logic in the loop, then the residual offset
+* Architecture section 6, bench cal. The supply ramps 0 to {vdd} in 20 us; RST_N and EN rise at its
+* end; the logic (d_cosim) runs the 6-bit search with the input shorted by the IP's own switches.
+* After DONE the detector's envelope goes to -1 mV, steps up to +1 mV (OUT must rise: the chain's sign,
+* finding R3; the measure t_upstep fails the run if it does not), back to -1 mV, then ramps slowly up
+* to +1 mV and down again. The residual offset is the mean of the input at OUT's rising and falling
+* edges on the ramps (referred to the detector's source); their difference is the hysteresis plus the
+* chain's lag on the ramp, printed as information.
+* Figures: time_us (EN to DONE), residual_mv, code, hyst_mv (info), upstep_us (info).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include chain_fixture.inc
+vpat vpat 0 pwl(0 0 150u 0 151u -1m 165u -1m 166u 1m 180u 1m 181u -1m 195u -1m 245u 1m 250u 1m 300u -1m)
+.options method=gear
+.control
+set num_threads=1
+save v(out) v(done) v(vpat) v(half) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+tran 20n 300u 0 0.2u
+let h = v(half)[0]
+meas tran t_done when v(done)=$&h rise=1
+meas tran t_upstep when v(out)=$&h rise=1 from=166u to=180u
+meas tran t_up when v(out)=$&h rise=1 from=195u to=245u
+meas tran t_dn when v(out)=$&h fall=1 from=250u to=300u
+meas tran vin_up find v(vpat) at=t_up
+meas tran vin_dn find v(vpat) at=t_dn
+meas tran b5 find v(t5) at=148u
+meas tran b4 find v(t4) at=148u
+meas tran b3 find v(t3) at=148u
+meas tran b2 find v(t2) at=148u
+meas tran b1 find v(t1) at=148u
+meas tran b0 find v(t0) at=148u
+let time_us = (t_done - 20.01e-6) * 1e6
+let residual_mv = (vin_up + vin_dn) / 2 * 1e3
+let hyst_mv = (vin_up - vin_dn) * 1e3
+let upstep_us = (t_upstep - 166e-6) * 1e6
+let code = 32*(b5 gt h) + 16*(b4 gt h) + 8*(b3 gt h) + 4*(b2 gt h) + 2*(b1 gt h) + (b0 gt h)
+echo "time_us = $&time_us"
+echo "residual_mv = $&residual_mv"
+echo "code = $&code"
+echo "hyst_mv = $&hyst_mv"
+echo "upstep_us = $&upstep_us"
+.endc
+.end
