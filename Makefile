@@ -5,7 +5,7 @@ BUILD   := build
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest rtl-test signoff demo sizing clean check-generated
+.PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate
 
 all: $(BUILD)/cal_fsm_cosim.vvp check-generated
 
@@ -19,9 +19,12 @@ $(BUILD)/cal_fsm_cosim.vvp: rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 check-generated:
 	$(PYTHON) benches/manchester.py | cmp -s - benches/pattern_src.inc || \
 	  { echo "benches/pattern_src.inc is not what benches/manchester.py makes: run make regenerate"; exit 1; }
+	$(PYTHON) analog/gen_trim_dac.py | cmp -s - analog/trim_dac.sp || \
+	  { echo "analog/trim_dac.sp is not what analog/gen_trim_dac.py makes: run make regenerate"; exit 1; }
 
 regenerate:
 	$(PYTHON) benches/manchester.py > benches/pattern_src.inc
+	$(PYTHON) analog/gen_trim_dac.py > analog/trim_dac.sp
 
 # The plain Icarus test of the logic: reset with every output known, one search to a known code.
 rtl-test:

@@ -28,8 +28,10 @@
 * pfet pair at |VGS| ~0.56 V with inputs at 0.81 V: tail node 1.37 V, tail stack |VDS| 0.25 V; the
 * nfet mirror (VGS ~0.6 V at 50 nA) sets NCTL's quiescent level near the nfet tail's VGS (0.55 to
 * 0.6 V), so the amplifier's own systematic offset is small.
-* Ports: VDD VSS VREF VBN NCTL PCTL (architecture, section 3).
-.subckt replica_bias VDD VSS VREF VBN NCTL PCTL
+* Ports: VDD VSS VREF VBN NCTL PCTL (architecture, section 3) and two added: REPO, the replica's
+* output, and AIN, the loop amplifier's sense gate, joined at the level above (slicer_analog).  They
+* let the replica_loop bench break the loop at a gate, where voltage injection alone is exact.
+.subckt replica_bias VDD VSS VREF VBN NCTL PCTL REPO AIN
 * ---- PCTL: 1:1 copy of the 200 nA reference (nfet unit on VBN into a pfet unit diode)
 XNPC PCTL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPPC PCTL PCTL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,7 +45,7 @@ XNRT RSN NCTL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.
 XPAT1 AT1 PCTL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPAT2 ATL PCTL AT1 VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input pair: pfet_01v8_lvt W=1 L=1 at 0.05 uA/um, gm/ID 18 (tt); well on the tail node
-XPA1 AD REPO ATL ATL sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA1 AD AIN ATL ATL sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA2 NCTL VREF ATL ATL sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * mirror load: nfet_01v8 W=1 L=2 at 0.05 uA/um, gm/ID 21 (tt), VGS ~0.56 V: near the NCTL level
 * the tails need, so the amplifier's systematic offset is small

@@ -7,7 +7,7 @@
 .subckt slicer_analog VDD VSS INP INN VREF IBIAS OUT CAL_SHORT CAL_RESET OTA_HOLD T5 T4 T3 T2 T1 T0
 Xbias  VDD VSS IBIAS VBN VBP bias
 Xgain  VDD VSS INP INN OUTP OUTN VREF VBN VBP CAL_SHORT CAL_RESET OTA_HOLD gain_stage
-Xrep   VDD VSS VREF VBN NCTL PCTL replica_bias
+Xrep   VDD VSS VREF VBN NCTL PCTL REPO REPO replica_bias
 Xcmp   VDD VSS OUTP OUTN OUT TP TN NCTL PCTL VREF comparator
 Xdac   VDD VSS VBN T0 T1 T2 T3 T4 T5 TP TN trim_dac
 * wire load estimate: the stage outputs run from the gain stage to the comparator, about 100 um of
