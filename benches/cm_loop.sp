@@ -1,0 +1,119 @@
+gwaro-slicer cm_loop: common-mode (CMFB) loop gain of the gain-stage OTA by double injection, START and RUN
+* The loop is broken at the OTA's output pins (outp_o, outn_o); the nets beyond the break (outp,
+* outn) carry the cap network and the comparator's load estimate.
+* Middlebrook's double injection, common mode: a voltage run (vinjp and vinjn +1 across the break,
+* same sign) gives Tv = -vy/vx of the output common mode, a current run (+1 into outp and into
+* outn) gives Ti = -iy/ix, and T = (Tv*Ti - 1)/(Tv + Ti + 2), exact whatever the impedances either
+* side of the break. The loop closed here is the CMFB: resistive sense (OTA, XRS/XCB) -> CMFB pair
+* -> first-stage loads -> second stage -> outputs; the cap network's common-mode path is in place.
+* T is the return ratio: a large positive real number at low frequency; PM = 180 + arg(T) at
+* |T| = 1 (benches/margin.py reads cm_start.txt and cm_run.txt).
+* START: CAL_SHORT = CAL_RESET = OTA_HOLD = 1 (OTA in unity feedback through the reset switch,
+* driving Cin 3 pF, HOLD compensation in). RUN: all 0, the detector present at INP/INN.
+* Figures (information; the row is pm_deg from margin.py): vout_cm_start_v, vout_cm_run_v and
+* vout_cm_err_mv (output common mode, error to VREF), cm_fc_start_mhz and cm_fc_run_mhz (where |T|
+* falls through 1), cm_t0_run (|T| at 10 Hz in RUN).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../analog/bias.sp
+.include ../analog/ota.sp
+.include ../analog/cap_network.sp
+
+* supply, reference and bias; vota measures the OTA's own supply current
+vdd vdd 0 {vdd}
+vota vdd vdd_ota 0
+vref vref 0 {vdd/2}
+iib vdd ibias 200n
+xbias vdd 0 ibias vbn vbp bias
+
+* the gain stage as its two blocks, so that the loop can be broken at the OTA's outputs
+xota vdd_ota 0 xp xn outp_o outn_o vref vbn vbp ota_hold outp outn ota
+xcap vdd 0 inp inn xp xn outp outn cal_short cal_reset cap_network
+* wire-load estimate of gain_stage (same values as analog/gain_stage.sp): XP/XN runs
+cw_xp xp 0 5f
+cw_xn xn 0 5f
+
+* injection at the break, same sign on both sides: voltage sources (+ on the load side) and current
+* sources into the load side
+vinjp outp outp_o dc 0 ac 1
+vinjn outn outn_o dc 0 ac 1
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0
+
+* load of the stage outputs. ESTIMATE: the comparator's input, 20 fF each, until analog/comparator.sp
+* exists (the lead replaces these two lines with the comparator instance); plus slicer_analog's own
+* wire-load estimate of the output runs (10 fF each)
+ccmp_p outp 0 20f
+ccmp_n outn 0 20f
+cw_outp outp 0 10f
+cw_outn outn 0 10f
+
+* the envelope detector (Thevenin, source at zero): VDD/2 common mode through 300 kOhm, 1 pF at the
+* pin ("Design of a Low-Power Baseband Analog Circuit for a Wake-Up Receiver", section 2.2, Table 1)
+vdcm dcm 0 {vdd/2}
+rdp dcm inp 300k
+rdn dcm inn 300k
+cdp inp 0 1p
+cdn inn 0 1p
+
+* controls: START (1 = {vdd}); the .control section sets RUN (0)
+vcs cal_short 0 {vdd}
+vcr cal_reset 0 {vdd}
+vho ota_hold 0 {vdd}
+
+.control
+set num_threads=1
+* ---- START
+op
+let vcm_start = (v(outp)+v(outn))/2
+echo "vout_cm_start_v = $&vcm_start"
+ac dec 25 10 1g
+let tv = -(v(outp_o)+v(outn_o))/(v(outp)+v(outn))
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+ac dec 25 10 1g
+let ti = (i(vinjp)+i(vinjn))/(2-i(vinjp)-i(vinjn))
+let tvs = ac1.tv
+let tloop = (tvs*ti - 1)/(tvs + ti + 2)
+let tmag = mag(tloop)
+meas ac fcs when tmag=1 fall=1
+let cm_fc_start_mhz = fcs/1e6
+echo "cm_fc_start_mhz = $&cm_fc_start_mhz"
+let tre = real(tloop)
+let tim = imag(tloop)
+wrdata cm_start.txt tre tim
+* ---- RUN
+alter vcs dc = 0
+alter vcr dc = 0
+alter vho dc = 0
+op
+let vcm_run = (v(outp)+v(outn))/2
+let vcm_err = (vcm_run - v(vref))*1e3
+echo "vout_cm_run_v = $&vcm_run"
+echo "vout_cm_err_mv = $&vcm_err"
+alter @vinjp[acmag] = 1
+alter @vinjn[acmag] = 1
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+ac dec 25 10 1g
+let tv = -(v(outp_o)+v(outn_o))/(v(outp)+v(outn))
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+ac dec 25 10 1g
+let ti = (i(vinjp)+i(vinjn))/(2-i(vinjp)-i(vinjn))
+let tvr = ac3.tv
+let tloop = (tvr*ti - 1)/(tvr + ti + 2)
+let tmag = mag(tloop)
+let cm_t0_run = tmag[0]
+echo "cm_t0_run = $&cm_t0_run"
+meas ac fcr when tmag=1 fall=1
+let cm_fc_run_mhz = fcr/1e6
+echo "cm_fc_run_mhz = $&cm_fc_run_mhz"
+let tre = real(tloop)
+let tim = imag(tloop)
+wrdata cm_run.txt tre tim
+.endc
+.end
