@@ -1,5 +1,41 @@
-* cap_network: DRAFT v1
+* cap_network: input capacitors, feedback capacitors, pseudo-resistors, reset and input-short
+* switches of the gwaro-slicer gain stage (hand-written).
+*
+* Function (architecture, sections 1, 3 and 5): Cin 3 pF from each input to the OTA's input node
+* (INP -> AP -> Cin -> XP), Cf 150 fF from each output back to the opposite input node (OUTN -> XP,
+* OUTP -> XN: the stage gives V(OUTP) - V(OUTN) = +Cin/Cf (V(INP) - V(INN)) with the OTA's +A), a
+* diode-connected PMOS pseudo-resistor across each Cf, a PMOS reset switch across each Cf closed
+* while CAL_RESET = 1, and the input-short network of finding R10, closed while CAL_SHORT = 1.
+* Ports: VDD VSS INP INN XP XN OUTP OUTN CAL_SHORT CAL_RESET. Current: leakage only (two inverters).
+*
+* Capacitors (cap_mim_m3_1). The kit's model is C = 2 fF/um2 x (W + dw) x (L + dw) with dw =
+* 0.15 um (0.245 um and 2.23 fF/um2 at caps high, 0.055 um and 1.78 fF/um2 at caps low): an area
+* density and a width bias, no perimeter term and no bottom-plate parasitic. c0 is the top plate
+* (capm), c1 the bottom plate (metal 3): the bottom plate goes on the driven node (AP, OUTP/OUTN),
+* the top plate on XP/XN. Cin is 20 unit capacitors of 8.51 x 8.51 um (150.0 fF tt, 170.9 fF ss,
+* 130.6 fF ff each) per side, so that Cin/Cf is a ratio of like units and keeps to 0.03 % over the
+* corners. Cf is one unit shrunk to 8.43 x 8.43 um (147.2 fF tt): the 2 to 3 fF of the
+* pseudo-resistor's and reset switch's junction and gate capacitance, which sit across Cf (their
+* wells are the outputs), bring it back to about 150 fF, and the closed-loop gain to 19.6 to 19.8
+* with the OTA's finite loop gain (65 at 10 Hz in RUN, tt) (docs/failures/gain-cf-parasitics.md).
+*
+* No biased junction on XP/XN (finding R7): the pseudo-resistors and reset switches are PMOS whose
+* n-wells are their own side's output (XP side -> OUTN, XN side -> OUTP), so the p+ junction on XP
+* sits at V(XP) - V(OUTN) = 0 V at the stored state. The input-short and series switches touch
+* only INP/INN/AP/AN/CMX, nodes held by the detector's 300 kOhm, where a junction's leakage is
+* harmless.
+*
+* Input short (finding R10). CAL_SHORT = 1: the series switches INP -> AP and INN -> AN open, and
+* INP, INN, AP, AN all join CMX. The envelope's current then runs INP -> CMX -> INN through the
+* detector's resistances, while AP and AN meet at CMX through switches that carry no current: the
+* outer plates sit at the detector's own common mode, at one potential whatever a +-20 mV envelope
+* does, and do not step at release. CAL_SHORT = 0: the series switches close, the shunts open.
+*
+* Headroom lines are for ss_1v62_0c (1.62 V, 0 C; mid-rail 0.81 V), from the START and RUN
+* operating points of benches/ota_loop.sp at that corner (resistances = 1/gds there).
+*
 .subckt cap_network VDD VSS INP INN XP XN OUTP OUTN CAL_SHORT CAL_RESET
+* ---- Cin: 20 units per side, top plate (c0) on XP/XN, bottom plate (c1) on AP/AN
 XCIP1 XP AP sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 XCIP2 XP AP sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 XCIP3 XP AP sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
@@ -40,20 +76,47 @@ XCIN17 XN AN sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 XCIN18 XN AN sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 XCIN19 XN AN sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 XCIN20 XN AN sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
+* ---- Cf: one unit shrunk for the parasitics across it (see the header), top plate on XP/XN
 XCFP XP OUTN sky130_fd_pr__cap_mim_m3_1 W=8.43 L=8.43
 XCFN XN OUTP sky130_fd_pr__cap_mim_m3_1 W=8.43 L=8.43
+* ---- pseudo-resistors: pfet_01v8 (not lvt) W=0.42 L=0.5, gate and drain on XP, source and n-well
+* on OUTN. For V(XP) < V(OUTN) the channel conducts (VSG > 0); for V(XP) > V(OUTN) the p+/n-well
+* junction does. Off-leakage sets the resistance at rest: the table's pfet_01v8 ff L=0.5 is
+* 1.1e-12 A/um at |VGS| 0.255 V (gm/ID 26.6 /V), about 1e-15 A/um at 0 V: tens of GOhm even at 70 C;
+* pfet_01v8_lvt ff L=0.5 leaks 13 nA/um at VGS = 0 (a few MOhm: useless here). L=0.5, not longer,
+* for the gate capacitance across Cf (0.42 x 0.5 um).
+* headroom ss: no bias across it at the stored state (VDS = 0); 7e15 Ohm at the op (0 C).
 XMPRP XP XP OUTN OUTN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPRN XN XN OUTP OUTP sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- reset switches: pfet_01v8_lvt W=3 L=0.5, n-well on the same side's output, gate RSTB (0 while
+* CAL_RESET = 1). lvt because the gate at VSS gives only |VGS| = 0.81 V at ss: the table's
+* pfet_01v8 ss L=0.5 carries 5.4 nA/um there (off), pfet_01v8_lvt ss L=0.5 5.3 uA/um. L=0.5 for its
+* off-leakage at ff (gate at VDD, |VGS| -0.99 V). The switch is in the START loop in series with
+* Cin: 13 kOhm x 3.4 pF puts a pole at 3.6 MHz, above the 0.83 MHz START crossover (ss).
+* headroom ss: |VGS| 0.80 V against |VT| 0.55 V (VSB = 0: well at the source), 13 kOhm on (op).
 XMRSP XP RSTB OUTN OUTN sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMRSN XN RSTB OUTP OUTP sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ---- control inverters (the block's own): delay table x1 (Wn 0.42, Wp 0.84, L 0.15): 0.084/0.074 ns
+* (rise/fall) into 10 fF at tt, 0.127/0.108 ns at ss; each drives two or four switch gates (< 10 fF)
 XIRN RSTB CAL_RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIRP RSTB CAL_RESET VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XISN SHB CAL_SHORT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XISP SHB CAL_SHORT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ---- series switches INP -> AP, INN -> AN: transmission gates (finding R4), closed in RUN.
+* nfet_01v8_lvt W=4 L=0.15 (gate SHB) and pfet_01v8_lvt W=4 L=0.35 (gate CAL_SHORT, n-well VDD).
+* An nfet_01v8_lvt alone (W=1) measured 23 kOhm at ss, 8 % of the detector's 300 kOhm: it cost the
+* bandwidth from the source (docs/failures/gain-series-switch-ss.md).
+* headroom ss: n side VGS 0.81 V against VT 0.77 V (VSB 0.81 V): 3.1 kOhm; p side |VGS| 0.81 V
+* against |VT| 0.64 V: 9.3 kOhm; together 2.3 kOhm (op), 0.8 % of 300 kOhm.
 XSSPN INP SHB AP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSSPP INP CAL_SHORT AP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSSNN INN SHB AN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSSNP INN CAL_SHORT AN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- shunt switches to CMX, closed in START/RELEASE/SEARCH (gate CAL_SHORT), nfet_01v8_lvt.
+* INP/INN -> CMX carry the envelope's current through 600 kOhm: W=1 (23 kOhm at ss) is enough.
+* AP/AN -> CMX carry no DC current; W=2 (8 kOhm at ss) sets the START loop's path to the outer
+* plates (2 x 8 kOhm with Cin 3.4 pF: 2.9 MHz, above the START crossover).
+* headroom ss: VGS 0.81 V against VT 0.78 to 0.80 V (VSB 0.81 V): the resistances above (op)
 XSIP INP CAL_SHORT CMX VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSIN INN CAL_SHORT CMX VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSAP AP CAL_SHORT CMX VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

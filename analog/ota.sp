@@ -1,9 +1,77 @@
-* ota DRAFT v2
+* ota: fully differential two-stage Miller OTA of the gwaro-slicer gain stage (hand-written).
+*
+* Function (architecture, sections 1 and 3): NMOS-input first stage (nfet_01v8_lvt pair, PMOS loads),
+* PMOS common-source second stage, Miller capacitor with a nulling resistor (res_high_po) on each
+* side, resistive-sense common-mode feedback to VREF, and HOLD compensation for the START phase.
+* Sign: V(OUTP) - V(OUTN) = +A (V(XP) - V(XN)): XP -> M1 -> D1 -> M5 -> OUTP (two inversions).
+*
+* Ports: VDD VSS XP XN OUTP OUTN VREF VBN VBP HOLD CMSP CMSN
+*   CMSP, CMSN are added to the architecture's list (its Blocks table allows a block to add a port):
+*   they are the CMFB's sense inputs, the far ends of the sense resistors. gain_stage ties CMSP to
+*   OUTP and CMSN to OUTN; the loop benches tie them to the nets beyond the break, so that a break at
+*   the OTA's outputs opens the CMFB loop as well as the differential one (benches/cm_loop.sp).
+*   VREF drives gates only (XMC2, XMK1, XMK2). HOLD = VDD in START and the first cycles of RELEASE.
+*
+* Current (all from bias units of 200 nA, W=2 L=2, ratio <= 10 per mirror): tail 10 units (2.0 uA),
+* second stage 4 + 4 units (1.6 uA), CMFB tail 2 units (0.4 uA): 4.0 uA nominal of the 4.5 uA
+* budget; measured by benches/ota_loop.sp (ota_ua): 4.03 uA tt, 3.94 uA ss_1v62_0c, 4.11 uA
+* ff_1v98_70c (the sinks run at VDS ~ VDD/2 against the bias diode's 0.5 V).
+*
+* Compensation. RUN: Cc = 0.18 pF (XCC, 2 fF/um2 x (9.34 + 0.15)^2 um2), gm1 = 24.6 uA/V (tt op):
+* GBW = gm1 / (2 pi Cc) = 21.8 MHz; measured in place (|A| x f at 300 kHz) 20.5 MHz tt, 18.8 MHz ss
+* (caps high), 21.5 MHz ff, above the 12.5 MHz of the architecture's bandwidth budget. Rz = 130 kOhm
+* (XRZ) against 1/gm2 = 79 kOhm tt, 75 kOhm ss (Rz 141k), 85 kOhm ff (Rz 117k): Rz > 1/gm2 at every
+* corner, the zero in the left half plane (at 17 MHz in RUN, tt).
+* START: HOLD ADDS compensation. The choice: 6 pF per side (XCH, cap_mim_m3_1 54.6 x 54.6 um) is
+* switched in parallel with Cc, in series with the same Rz, by an nfet_01v8_lvt switch at the
+* output. Reason: the first-stage currents, and so the input pair's offset, are the same in START
+* (where the reset stores it) and RUN, so HOLD changes no offset (design review, finding R6); cutting
+* the first-stage current instead would leave about 0.35 to 0.4 mV sigma unstored, a large part of the
+* +-2.2 mV trim range. The cost is area, about 6000 um2 of MIM. (Cc + Ch) / Cc = 34 against the
+* architecture's >= 15x (read as the cut of the unity-feedback crossover that the GBW sets): the START
+* crossover falls from the 19 to 22 MHz GBW to 0.52 to 0.71 MHz measured, 26x to 41x (ota_loop
+* fc_start_khz). Without HOLD the START loop, limited by its second pole, crosses near 3 MHz with
+* 12 to 36 deg of margin (scratch run), so the measured crossover moves 3.9x to 6x. Rz in
+* series with Ch puts a zero near 1/(2 pi (Cc + Ch) (Rz - 1/gm2)) = 0.5 MHz (tt), which cancels the
+* START second pole gm2 / (2 pi 3.2 pF) = 0.63 MHz: START PM 91 deg tt, 101 ss, 78 ff.
+* Charge injection of the HOLD switch at release goes into the compensation network only; XP/XN keep
+* their charge (they are joined to Cin, Cf and gates only), so it leaves no offset once settled.
+*
+* Start-up: in START the reset switches join XP to OUTN and XN to OUTP, so a state with both outputs
+* and both inputs at 0 V holds the pair off, the loads pull D1/D2 to VDD and the second stage off:
+* a latch (seen in the first operating point; docs/failures/ota-startup-lockup.md). The kickers
+* XMK1/XMK2 (gates at VREF, sharing the pair's tail and drains) take the whole tail current when the
+* inputs fall well below VREF, so D1/D2 are then pulled down by 1 uA against the 0.8 uA of fixed load
+* (XML units) while the CMFB's part (XM3/XM4) is off: the second stage turns on and the outputs rise.
+* At the operating point each kicker carries 2.3 % of the tail (W 1 against 33.6).
+*
+* CMFB: 4 MOhm res_high_po sense resistors (W=0.35, 325 Ohm/sq, 12300 squares; above the 1 MOhm of
+* finding R15) with 150 fF MIM bypass caps across each (the resistor's own 0.15 pF to substrate,
+* which the kit model puts half at each end, cannot then make a pole: the divider is capacitive above
+* 0.2 MHz). VCMS drives XMC1 against VREF on XMC2; XMC3 mirrors XMC1's current 1:1 into the
+* CMFB-controlled loads XM3/XM4 (0.2 uA of the 1.0 uA per side; the other 0.8 uA is four fixed VBP
+* units). Output common mode: 0.887 V tt (-13 mV from VREF), 0.801 V ss (-9 mV), 0.972 V ff
+* (-18 mV). CM PM (benches/cm_loop.sp): 86/69 deg tt, 87/72 ss, 84/66 ff (START/RUN).
+*
+* Sizes from the gm/ID tables (sizing/tables, W = 2 um, |VDS| = 0.9 V, VSB = 0), values quoted tt
+* unless marked. Headroom lines are for ss_1v62_0c (1.62 V, 0 C; VREF = 0.81 V), from the START and
+* RUN operating points of benches/ota_loop.sp at that corner (VDSsat as the model reports it).
+* Wire loads: none marked inside the block; D1/D2, ZP/ZN and HP/HN are short local nets.
+*
 .subckt ota VDD VSS XP XN OUTP OUTN VREF VBN VBP HOLD CMSP CMSN
+* ---- first stage
+* input pair, nfet_01v8_lvt L=2: gm/ID 25 /V: id/W 0.0297 uA/um -> W=33.6 at 1 uA (gm/gds 104;
+* ss 26.4 /V, ff 22.8 /V at the same density). L=2 for gm/gds, area 67 um2 for flicker and offset.
+* headroom ss: VCM 0.80 V, VGS 0.48 V (VT 0.56 V with VSB 0.32 V), VDS 0.69 V against VDSsat 0.04 V
 XM1 D1 XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=33.6 L=2 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78
 XM2 D2 XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=33.6 L=2 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78
-XMK1 D1 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2 D2 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start-up kickers (see the header), nfet_01v8_lvt W=1 L=1, gate at VREF: 23 nA each at the op (ss)
+* headroom ss: VDS 0.69 V against VDSsat 0.04 V (same drain and source as the pair)
+XMK1 D1 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK2 D2 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail: 10 bias units, nfet_01v8 W=2 L=2 at 0.1 uA/um: gm/ID 21.7 /V, gm/gds 167, VGS 0.556 V
+* (ss 0.596 V): 2.0 uA, ratio 10 from the bias diode.
+* headroom ss: VDS 0.32 V (TAIL = VCM - VGS(pair)) against VDSsat 0.05 V: 0.27 V margin
 XMT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -14,6 +82,10 @@ XMT7 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.
 XMT8 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT9 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT10 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fixed loads: 4 bias units per side, pfet_01v8 W=2 L=2 at 0.1 uA/um: gm/ID 15.7 /V, gm/gds 1125,
+* |VGS| 1.029 V (ss 1.087 V): 0.8 uA, less than the 1.0 uA the pair and kicker pull, so that the
+* kickers can always pull D1/D2 down (start-up). gds 5 nS each: the load barely loads D1.
+* headroom ss: |VDS| = VSG(M5) = 0.61 V against VDSsat 0.08 V
 XML1A D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML1B D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML1C D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,10 +94,22 @@ XML2A D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.5
 XML2B D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML2C D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML2D D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CMFB-controlled loads: one CMFB mirror unit each (pfet_01v8_lvt W=1.54 L=1, gm/ID 15 /V: id/W
+* 0.13 uA/um -> 0.2 uA; gm/gds 69, |VGS| 0.444 V; ss 0.585 V, ff 0.276 V), 1:1 with XMC3.
+* A unit, not a wider device: the lvt models are binned in W, and a 2:1 pair of unequal widths
+* mirrored 1.5:1 (docs/failures/ota-cmfb-mirror.md).
+* headroom ss: |VDS| 0.61 V against VDSsat 0.07 V
 XM3 D1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
 XM4 D2 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+* ---- second stage
+* pfet_01v8_lvt L=1, gm/ID 15 /V: id/W 0.13 uA/um -> W=6.16 at 0.8 uA (gm/gds 69; ss 15.9 /V,
+* ff 13.9 /V); gm2 = 12.6 uA/V (tt op). lvt for headroom: D1 = VDD - 0.61 V = 1.01 V at ss
+* leaves the pair 0.69 V (pfet_01v8 would need |VGS| 1.09 V there and leave it 0.16 V).
+* headroom ss: |VDS| 0.82 V (OUT at 0.80 V) against VDSsat 0.07 V
 XM5 OUTP D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6.16 L=1 nf=1 ad=1.7864 as=1.7864 pd=12.9 ps=12.9
 XM6 OUTN D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6.16 L=1 nf=1 ad=1.7864 as=1.7864 pd=12.9 ps=12.9
+* sinks: 4 bias units per side (0.8 uA), nfet_01v8 W=2 L=2 at 0.1 uA/um, gm/gds 167
+* headroom ss: VDS 0.80 V against VDSsat 0.05 V
 XMS1A OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1B OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS1C OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,22 +118,44 @@ XMS2A OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4
 XMS2B OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2C OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2D OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- Miller compensation: Cc from the output (c1, the bottom plate, on the driven output) to ZP,
+* Rz from ZP to the first-stage output. Cc 0.18 pF: kit density 2 fF/um2 on (W + 0.15 um)^2
+* (0.180 pF tt, 0.205 pF ss caps high, 0.157 pF ff caps low).
 XCC1 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=9.34 L=9.34
 XCC2 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=9.34 L=9.34
+* Rz 130 kOhm: res_high_po W=0.35 (Weff 0.326 um, 325 Ohm/sq, head 0.72 kOhm), L=129.5 um:
+* 129.8 kOhm tt, 141 kOhm ss (res high), 117 kOhm ff (res low) against 1/gm2 of 79, 75, 85 kOhm
 XRZ1 ZP D1 VSS sky130_fd_pr__res_high_po W=0.35 L=129.5
 XRZ2 ZN D2 VSS sky130_fd_pr__res_high_po W=0.35 L=129.5
-XSH1 OUTP HOLD HP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSH2 OUTN HOLD HN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- HOLD compensation: 6 pF per side (5.99 pF tt, 6.71 ss, 5.32 ff), switched to the output
+* by an nfet_01v8_lvt W=2 L=0.15 (no complement needed; HP/HN only ever sit at the output's level).
+* headroom ss: gate at VDD, source at OUT = 0.80 V: VGS 0.82 V against VT 0.78 V (body effect at
+* VSB 0.80 V): 6.9 kOhm on (op), in series with Rz 141 kOhm (W=1 measured 19 kOhm).
+* In RUN HP/HN float (off switch, junction leakage to VSS); only the first HOLD of a START charges
+* them to the output's level.
+XSH1 OUTP HOLD HP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSH2 OUTN HOLD HN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCH1 ZP HP sky130_fd_pr__cap_mim_m3_1 W=54.6 L=54.6
 XCH2 ZN HN sky130_fd_pr__cap_mim_m3_1 W=54.6 L=54.6
+* ---- CMFB sense: res_high_po W=0.35 L=4013.3 um = 4.0 MOhm (3.99 tt, 4.34 ss, 3.61 ff); bypass
+* 150 fF each (MIM 8.51 x 8.51 um, the Cin unit), bottom plate on the output side
 XRS1 CMSP VCMS VSS sky130_fd_pr__res_high_po W=0.35 L=4013.3
 XRS2 CMSN VCMS VSS sky130_fd_pr__res_high_po W=0.35 L=4013.3
 XCB1 VCMS CMSP sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 XCB2 VCMS CMSN sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
+* ---- CMFB amplifier: nfet_01v8_lvt pair L=1, gm/ID 25 /V: id/W 0.0381 uA/um -> W=5.25 at 0.2 uA
+* (gm/gds 73; ss 26.8 /V, ff 22.4 /V)
+* headroom ss: VCMS and VREF at 0.80/0.81 V, VGS 0.49 V, VDS 0.72 V against VDSsat 0.04 V
 XMC1 CMC VCMS CTAIL VSS sky130_fd_pr__nfet_01v8_lvt W=5.25 L=1 nf=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 XMC2 CMR VREF CTAIL VSS sky130_fd_pr__nfet_01v8_lvt W=5.25 L=1 nf=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+* CMFB tail: 2 bias units (0.4 uA), nfet_01v8 W=2 L=2
+* headroom ss: VDS 0.32 V against VDSsat 0.05 V
 XMCT1 CTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCT2 CTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode loads: the CMFB mirror unit (pfet_01v8_lvt W=1.54 L=1, 0.2 uA at gm/ID 15 /V); XMC3's gate
+* drives XM3/XM4; XMC4 keeps XMC2's drain at the same voltage as XMC1's (balanced pair). L=1, not 2:
+* the gates of XMC3 + XM3 + XM4 make the CMFB's internal pole (docs/failures/ota-cmfb-pole.md).
+* headroom ss: |VDS| = |VGS| 0.57 to 0.59 V, which leaves XMC1/XMC2 0.72 V
 XMC3 CMC CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
 XMC4 CMR CMR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
 .ends ota

@@ -1,6 +1,8 @@
 gwaro-slicer cm_loop: common-mode (CMFB) loop gain of the gain-stage OTA by double injection, START and RUN
 * The loop is broken at the OTA's output pins (outp_o, outn_o); the nets beyond the break (outp,
-* outn) carry the cap network and the comparator's load estimate.
+* outn) carry the cap network, the comparator's load estimate and the far ends of the OTA's CMFB
+* sense resistors (ports CMSP/CMSN, which gain_stage ties to OUTP/OUTN), so that the break opens
+* the differential loop and the CMFB loop at the same point.
 * Middlebrook's double injection, common mode: a voltage run (vinjp and vinjn +1 across the break,
 * same sign) gives Tv = -vy/vx of the output common mode, a current run (+1 into outp and into
 * outn) gives Ti = -iy/ix, and T = (Tv*Ti - 1)/(Tv + Ti + 2), exact whatever the impedances either
@@ -12,7 +14,8 @@ gwaro-slicer cm_loop: common-mode (CMFB) loop gain of the gain-stage OTA by doub
 * driving Cin 3 pF, HOLD compensation in). RUN: all 0, the detector present at INP/INN.
 * Figures (information; the row is pm_deg from margin.py): vout_cm_start_v, vout_cm_run_v and
 * vout_cm_err_mv (output common mode, error to VREF), cm_fc_start_mhz and cm_fc_run_mhz (where |T|
-* falls through 1), cm_t0_run (|T| at 10 Hz in RUN).
+* falls through 1), cm_t0_run (|T| at 10 Hz in RUN); op_ok_start and op_ok_run (1: the operating
+* point is a DC solution; 0: the loop-gain file is not written).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/bias.sp
 .include ../analog/ota.sp
@@ -25,7 +28,8 @@ vref vref 0 {vdd/2}
 iib vdd ibias 200n
 xbias vdd 0 ibias vbn vbp bias
 
-* the gain stage as its two blocks, so that the loop can be broken at the OTA's outputs
+* the gain stage as its two blocks, so that the loop can be broken at the OTA's outputs; the CMFB
+* sense ports (CMSP, CMSN) go to the nets beyond the break, as gain_stage ties them to the outputs
 xota vdd_ota 0 xp xn outp_o outn_o vref vbn vbp ota_hold outp outn ota
 xcap vdd 0 inp inn xp xn outp outn cal_short cal_reset cap_network
 * wire-load estimate of gain_stage (same values as analog/gain_stage.sp): XP/XN runs
@@ -55,6 +59,12 @@ rdn dcm inn 300k
 cdp inp 0 1p
 cdn inn 0 1p
 
+* starting guesses for the operating point (outputs and inputs at the CMFB target, the first-stage
+* outputs one PMOS VSG below VDD): without them Newton may fall back on a pseudo-transient op; the
+* .control section checks that the op is a true DC solution before it writes the loop gain
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(outp_o)={vdd/2} v(outn_o)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2}
+.nodeset v(xota.d1)={vdd-0.45} v(xota.d2)={vdd-0.45}
+
 * controls: START (1 = {vdd}); the .control section sets RUN (0)
 vcs cal_short 0 {vdd}
 vcr cal_reset 0 {vdd}
@@ -62,8 +72,23 @@ vho ota_hold 0 {vdd}
 
 .control
 set num_threads=1
+* should Newton, gmin and source stepping fail, ngspice falls back on a pseudo-transient op;
+* 200 us (instead of 10 us) lets it settle (START loop about 0.5 MHz, CMFB 50 kHz), and the check
+* below still has the last word
+optran 1 1 1 1u 200u 0
 * ---- START
 op
+* the op must be a true DC solution: no DC current through the nulling resistors, and XP/XN at
+* their outputs (joined to them only by the reset switch and the pseudo-resistor, both of which
+* carry no DC current); an unsettled pseudo-transient fallback breaks one of these. Otherwise the
+* loop-gain file is not written and margin.py fails the row.
+let op_dz = abs(v(xota.zp)-v(xota.d1)) + abs(v(xota.zn)-v(xota.d2)) + 0.01*(abs(v(xp)-v(outn)) + abs(v(xn)-v(outp)))
+set op_ok_start = 1
+if op_dz > 1e-5
+  set op_ok_start = 0
+  echo "op_check: START operating point is not a DC solution"
+end
+echo "op_ok_start = $op_ok_start"
 let vcm_start = (v(outp)+v(outn))/2
 echo "vout_cm_start_v = $&vcm_start"
 ac dec 25 10 1g
@@ -77,17 +102,30 @@ let ti = (i(vinjp)+i(vinjn))/(2-i(vinjp)-i(vinjn))
 let tvs = ac1.tv
 let tloop = (tvs*ti - 1)/(tvs + ti + 2)
 let tmag = mag(tloop)
-meas ac fcs when tmag=1 fall=1
-let cm_fc_start_mhz = fcs/1e6
+meas ac cm_fc_start_hz when tmag=1 fall=1
+let cm_fc_start_mhz = cm_fc_start_hz/1e6
 echo "cm_fc_start_mhz = $&cm_fc_start_mhz"
 let tre = real(tloop)
 let tim = imag(tloop)
-wrdata cm_start.txt tre tim
+if $op_ok_start > 0
+  wrdata cm_start.txt tre tim
+end
 * ---- RUN
 alter vcs dc = 0
 alter vcr dc = 0
 alter vho dc = 0
 op
+* the op must be a true DC solution: no DC current through the nulling resistors, and XP/XN at
+* their outputs (joined to them only by the reset switch and the pseudo-resistor, both of which
+* carry no DC current); an unsettled pseudo-transient fallback breaks one of these. Otherwise the
+* loop-gain file is not written and margin.py fails the row.
+let op_dz = abs(v(xota.zp)-v(xota.d1)) + abs(v(xota.zn)-v(xota.d2)) + 0.01*(abs(v(xp)-v(outn)) + abs(v(xn)-v(outp)))
+set op_ok_run = 1
+if op_dz > 1e-5
+  set op_ok_run = 0
+  echo "op_check: RUN operating point is not a DC solution"
+end
+echo "op_ok_run = $op_ok_run"
 let vcm_run = (v(outp)+v(outn))/2
 let vcm_err = (vcm_run - v(vref))*1e3
 echo "vout_cm_run_v = $&vcm_run"
@@ -109,11 +147,13 @@ let tloop = (tvr*ti - 1)/(tvr + ti + 2)
 let tmag = mag(tloop)
 let cm_t0_run = tmag[0]
 echo "cm_t0_run = $&cm_t0_run"
-meas ac fcr when tmag=1 fall=1
-let cm_fc_run_mhz = fcr/1e6
+meas ac cm_fc_run_hz when tmag=1 fall=1
+let cm_fc_run_mhz = cm_fc_run_hz/1e6
 echo "cm_fc_run_mhz = $&cm_fc_run_mhz"
 let tre = real(tloop)
 let tim = imag(tloop)
-wrdata cm_run.txt tre tim
+if $op_ok_run > 0
+  wrdata cm_run.txt tre tim
+end
 .endc
 .end
