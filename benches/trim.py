@@ -1,11 +1,14 @@
 """The trim bench (architecture section 6; design review, finding R15): trim steps by .dc on the
 comparator and DAC, the gain and the untrimmed offset from one chain transient.
 
-Run by signoff as a command bench: it fills the two deck templates benches/trim_cmp.cir (the
-comparator's trip at each of the 64 codes) and benches/trim_chain.cir (the chain's output offset
-vd0 after START and RELEASE with the input shorted, then its gain from the detector's source, a
-1 mV step in RUN) with the corner's $SIGNOFF_HEADER and the cells' $SIGNOFF_NETLIST, runs both in ngspice
-in $SIGNOFF_DIR, and prints, referred to the chain input (divided by the gain):
+Run by signoff as a command bench: it fills the two deck templates benches/trim_cmp.cir and
+benches/trim_chain.cir with the corner's $SIGNOFF_HEADER and the cells' $SIGNOFF_NETLIST and runs both
+in ngspice in $SIGNOFF_DIR.  The first gives the comparator's differential first-stage current d1 at
+each input vd, and the DAC's differential current d2 at each code, both with TP and TN held at VREF;
+the comparator trips where d1(vd) + d2(code) = 0, so each code's trip is d1's inverse at -d2(code).
+The second gives the chain's output offset vd0 after START and RELEASE with the input shorted, then
+its gain from the detector's source (a 1 mV step in RUN).  Figures, referred to the chain input
+(divided by the gain):
 
     step_mv       the largest of the 63 steps between neighbouring codes' trips
     cover_mv      how far the trim range reaches beyond the untrimmed offset, at its nearer end
@@ -13,8 +16,8 @@ in $SIGNOFF_DIR, and prints, referred to the chain input (divided by the gain):
 
 and as information step_min_mv, step_mid_mv (codes 31 to 32), untrimmed_mv (vd0 against the trip
 midway between codes 31 and 32, the DAC's zero), range_lo_mv, range_hi_mv (codes 0 and 63 against
-that zero), gain, vd0_mv (at the comparator's input), cm0_mv, cm31_mv, cm32_mv, cm63_mv (the first
-stage's output CM against VREF at the trip of those codes, finding R1) and cmp_ua.
+that zero), gain, vd0_mv (at the comparator's input), dac_cm0_na, dac_cm31_na, dac_cm32_na,
+dac_cm63_na (the DAC's net common-mode current at those codes, finding R1) and dac_ua.
 
 Sign (architecture section 1): OUT = 1 when V(OUTP) - V(OUTN) is above the trip; a higher code raises
 the trip.  With the input shorted the stage gives vd0; the search keeps the codes whose trip lies
@@ -70,12 +73,56 @@ def check_log(text, source="log"):
             raise TrimError(f"{source}:{number}: ngspice reported: {line.strip()}")
 
 
-def compute(trips, cms, gain, vd0):
-    """Figures from the 64 trips (volts at the comparator input), the first stage's CM at each
-    (volts against VREF), the chain's gain (V/V, from the source) and its offset vd0 (volts at the
-    comparator input)."""
-    if len(trips) != CODES or len(cms) != CODES:
-        raise TrimError(f"expected {CODES} trips and CMs, got {len(trips)} and {len(cms)}")
+def read_pairs(path, columns=2):
+    """Rows of an ngspice wrdata file: (x, y) or (x, y, x, z) -> lists of floats; anything else fails."""
+    rows = []
+    if not os.path.isfile(path):
+        raise TrimError(f"{path} is missing")
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != columns:
+                raise TrimError(f"{path}:{number}: expected {columns} columns, got {line.strip()!r}")
+            try:
+                values = [float(w) for w in words]
+            except ValueError:
+                raise TrimError(f"{path}:{number}: not numbers: {line.strip()!r}") from None
+            if not all(math.isfinite(v) for v in values):
+                raise TrimError(f"{path}:{number}: {line.strip()!r}")
+            rows.append(values)
+    if not rows:
+        raise TrimError(f"{path} is empty")
+    return rows
+
+
+def trips_from_currents(vd, d1, d2):
+    """Each code's trip: the vd where d1(vd) = -d2(code), by linear interpolation on d1, which must
+    rise strictly with vd; a code whose current lies outside d1's range fails."""
+    if len(vd) != len(d1) or len(vd) < 3:
+        raise TrimError("d1 needs at least 3 points, one per vd")
+    if any(b <= a for a, b in zip(vd, vd[1:])):
+        raise TrimError("vd does not rise through the sweep")
+    if any(b <= a for a, b in zip(d1, d1[1:])):
+        raise TrimError("d1 does not rise strictly with vd: the first stage is not monotonic there")
+    trips = []
+    for code, target in enumerate(-x for x in d2):
+        if not d1[0] <= target <= d1[-1]:
+            raise TrimError(f"code {code}: the DAC's current {-target:.4g} A lies outside the first "
+                            f"stage's range {d1[0]:.4g} to {d1[-1]:.4g} A over the sweep")
+        j = max(i for i in range(len(d1) - 1) if d1[i] <= target)
+        j = min(j, len(d1) - 2)
+        frac = (target - d1[j]) / (d1[j + 1] - d1[j])
+        trips.append(vd[j] + frac * (vd[j + 1] - vd[j]))
+    return trips
+
+
+def compute(trips, gain, vd0):
+    """Figures from the 64 trips (volts at the comparator input), the chain's gain (V/V, from the
+    source) and its offset vd0 (volts at the comparator input)."""
+    if len(trips) != CODES:
+        raise TrimError(f"expected {CODES} trips, got {len(trips)}")
     if not gain > 0:
         raise TrimError(f"the chain's gain is {gain!r}: it must be positive (architecture section 1)")
     steps = [b - a for a, b in zip(trips, trips[1:])]
@@ -91,25 +138,29 @@ def compute(trips, cms, gain, vd0):
         "cover_mv": min(vd0 - trips[0], trips[-1] - vd0) * mv,
         "gain": gain,
         "vd0_mv": vd0 * 1e3,
-        "cm0_mv": cms[0] * 1e3,
-        "cm31_mv": cms[31] * 1e3,
-        "cm32_mv": cms[32] * 1e3,
-        "cm63_mv": cms[63] * 1e3,
     }
 
 
-def from_figures(cmp_figures, chain_figures):
-    """compute() on the parsed outputs of the two decks; a missing figure fails."""
+def from_outputs(folder, cmp_figures, chain_figures):
+    """compute() on what the two decks wrote and printed; anything missing fails."""
+    d1_rows = read_pairs(os.path.join(folder, "d1.txt"), 2)
+    d2_rows = read_pairs(os.path.join(folder, "d2.txt"), 4)
+    if len(d2_rows) != CODES:
+        raise TrimError(f"d2.txt holds {len(d2_rows)} codes, not {CODES}")
+    if [round(r[0]) for r in d2_rows] != list(range(CODES)):
+        raise TrimError("d2.txt does not hold the codes 0 to 63 in order")
+    trips = trips_from_currents([r[0] for r in d1_rows], [r[1] for r in d1_rows],
+                                [r[1] for r in d2_rows])
     try:
-        trips = [cmp_figures[f"trip_{k}"] for k in range(CODES)]
-        cms = [cmp_figures[f"cm_{k}"] for k in range(CODES)]
         gain = chain_figures["gain"]
         vd0 = chain_figures["vd0"]
+        extra = {"dac_ua": cmp_figures["dac_ua"]}
     except KeyError as missing:
         raise TrimError(f"figure {missing.args[0]} missing from the deck's output") from None
-    figures = compute(trips, cms, gain, vd0)
-    if "cmp_ua" in cmp_figures:
-        figures["cmp_ua"] = cmp_figures["cmp_ua"]
+    figures = compute(trips, gain, vd0)
+    for code in (0, 31, 32, 63):
+        figures[f"dac_cm{code}_na"] = d2_rows[code][3] * 1e9
+    figures.update(extra)
     return figures
 
 
@@ -156,7 +207,7 @@ def main():
         for path in (header, netlist):
             if not os.path.isfile(path):
                 raise TrimError(f"{path} does not exist")
-        figures = from_figures(*run_decks(folder, header, netlist))
+        figures = from_outputs(folder, *run_decks(folder, header, netlist))
     except (TrimError, OSError) as error:
         print(f"trim.py: error: {error}", file=sys.stderr)
         return 1

@@ -17,33 +17,32 @@ def linear(lsb=LSB, offset=0.0):
 
 
 def test_linear_known_answer():
-    f = trim.compute(linear(), [0.01] * 64, 20.0, 0.0)
+    f = trim.compute(linear(), 20.0, 0.0)
     assert f["step_mv"] == pytest.approx(0.07, rel=1e-9)
     assert f["step_min_mv"] == pytest.approx(0.07, rel=1e-9)
     assert f["range_lo_mv"] == pytest.approx(-31.5 * 0.07, rel=1e-9)
     assert f["range_hi_mv"] == pytest.approx(31.5 * 0.07, rel=1e-9)
     assert f["untrimmed_mv"] == pytest.approx(0.0, abs=1e-12)
     assert f["cover_mv"] == pytest.approx(31.5 * 0.07, rel=1e-9)
-    assert f["cm32_mv"] == pytest.approx(10.0)
 
 
 def test_gain_divides_and_a_factor_of_two_shows():
-    f = trim.compute(linear(), [0.0] * 64, 10.0, 0.0)
+    f = trim.compute(linear(), 10.0, 0.0)
     assert f["step_mv"] == pytest.approx(0.14, rel=1e-9)
 
 
 def test_offset_sign_and_cover():
     # the stage's output sits 10 mV above the zero: 0.5 mV at the input, the high end nearer
-    f = trim.compute(linear(), [0.0] * 64, 20.0, 10e-3)
+    f = trim.compute(linear(), 20.0, 10e-3)
     assert f["untrimmed_mv"] == pytest.approx(0.5, rel=1e-9)
     assert f["cover_mv"] == pytest.approx(31.5 * 0.07 - 0.5, rel=1e-9)
-    g = trim.compute(linear(), [0.0] * 64, 20.0, -10e-3)
+    g = trim.compute(linear(), 20.0, -10e-3)
     assert g["untrimmed_mv"] == pytest.approx(-0.5, rel=1e-9)
     assert g["cover_mv"] == pytest.approx(31.5 * 0.07 - 0.5, rel=1e-9)
 
 
 def test_offset_beyond_range_gives_negative_cover():
-    f = trim.compute(linear(), [0.0] * 64, 20.0, 50e-3)
+    f = trim.compute(linear(), 20.0, 50e-3)
     assert f["cover_mv"] < 0
 
 
@@ -56,61 +55,101 @@ def test_worst_step_in_both_orders(first, second):
     trips = [trips[0]]
     for s in steps:
         trips.append(trips[-1] + s)
-    f = trim.compute(trips, [0.0] * 64, 20.0, 0.0)
+    f = trim.compute(trips, 20.0, 0.0)
     assert f["step_mv"] == pytest.approx(0.105, rel=1e-9)
-    g = trim.compute(list(trips), [0.0] * 64, 20.0, 0.0)
+    g = trim.compute(list(trips), 20.0, 0.0)
     assert g["step_mv"] == f["step_mv"]
 
 
 def test_nonmonotonic_step_is_reported_not_hidden():
     trips = linear()
     trips[20], trips[21] = trips[21], trips[20]
-    f = trim.compute(trips, [0.0] * 64, 20.0, 0.0)
+    f = trim.compute(trips, 20.0, 0.0)
     assert f["step_min_mv"] < 0
 
 
 @pytest.mark.parametrize("gain", [0.0, -19.7, float("nan")])
 def test_gain_not_positive_fails(gain):
     with pytest.raises(trim.TrimError):
-        trim.compute(linear(), [0.0] * 64, gain, 0.0)
+        trim.compute(linear(), gain, 0.0)
 
 
 def test_wrong_count_fails():
     with pytest.raises(trim.TrimError):
-        trim.compute(linear()[:63], [0.0] * 63, 20.0, 0.0)
+        trim.compute(linear()[:63], 20.0, 0.0)
 
 
-def cmp_text(skip=None):
-    lines = []
-    for k, t in enumerate(linear()):
-        if k == skip:
-            continue
-        lines.append(f"fig trip_{k} = {t:.9e}")
-        lines.append(f"fig cm_{k} = 0.011")
-    lines.append("fig cmp_ua = 2.3")
-    return "\n".join(lines)
+G = 3.5e-6  # A/V, the first stage's differential transconductance
 
 
-def test_parse_and_from_figures():
-    cmp = trim.parse_figures(cmp_text())
-    chain = trim.parse_figures("noise\nfig vd0 = 0.002\nfig gain = 19.7\n")
-    f = trim.from_figures(cmp, chain)
-    assert f["gain"] == pytest.approx(19.7)
-    assert f["cmp_ua"] == pytest.approx(2.3)
-    assert f["vd0_mv"] == pytest.approx(2.0)
+def write_run(folder, skip_code=None, d1_columns=2, chain="fig vd0 = 0.002\nfig gain = 19.7\n"):
+    """A synthetic run: a linear first stage (d1 = G vd) and a DAC whose differential current makes
+    the trips of linear()."""
+    vd = [-0.08 + 0.0002 * i for i in range(801)]
+    with open(folder / "d1.txt", "w") as handle:
+        for v in vd:
+            handle.write(f"{v:.8e} {G * v:.8e}\n" if d1_columns == 2 else f"{v:.8e}\n")
+    with open(folder / "d2.txt", "w") as handle:
+        for k, t in enumerate(linear()):
+            if k == skip_code:
+                continue
+            handle.write(f"{k:.8e} {-G * t:.8e} {k:.8e} {1e-12 * k:.8e}\n")
+    cmp = trim.parse_figures("fig dac_ua = 0.49\n")
+    return cmp, trim.parse_figures(chain)
 
 
-def test_missing_trip_fails():
-    cmp = trim.parse_figures(cmp_text(skip=17))
-    chain = trim.parse_figures("fig vd0 = 0\nfig gain = 20\n")
-    with pytest.raises(trim.TrimError, match="trip_17"):
-        trim.from_figures(cmp, chain)
+def test_trips_invert_d1_exactly(tmp_path):
+    cmp, chain = write_run(tmp_path)
+    f = trim.from_outputs(str(tmp_path), cmp, chain)
+    assert f["step_mv"] == pytest.approx(LSB / 19.7 * 1e3, rel=1e-6)
+    assert f["untrimmed_mv"] == pytest.approx(2.0 / 19.7, rel=1e-6)
+    assert f["dac_cm63_na"] == pytest.approx(0.063, rel=1e-6)
+    assert f["dac_ua"] == pytest.approx(0.49)
 
 
-def test_missing_gain_fails():
-    cmp = trim.parse_figures(cmp_text())
+def test_trips_from_a_curved_first_stage():
+    # d1 = G vd (1 - (vd / 0.2)^2): the trip where d1 = 1e-7 A, from the exact root
+    vd = [-0.08 + 0.0002 * i for i in range(801)]
+    d1 = [G * v * (1 - (v / 0.2) ** 2) for v in vd]
+    trip = trim.trips_from_currents(vd, d1, [-1e-7])[0]
+    assert G * trip * (1 - (trip / 0.2) ** 2) == pytest.approx(1e-7, rel=1e-4)
+
+
+def test_sign_of_d1_matters():
+    vd = [-0.01, 0.0, 0.01]
+    with pytest.raises(trim.TrimError, match="rise"):
+        trim.trips_from_currents(vd, [1e-8, 0.0, -1e-8], [0.0])
+
+
+def test_current_beyond_the_stage_fails():
+    vd = [-0.01, 0.0, 0.01]
+    with pytest.raises(trim.TrimError, match="outside"):
+        trim.trips_from_currents(vd, [-1e-8, 0.0, 1e-8], [5e-8])
+
+
+def test_missing_code_fails(tmp_path):
+    cmp, chain = write_run(tmp_path, skip_code=17)
+    with pytest.raises(trim.TrimError):
+        trim.from_outputs(str(tmp_path), cmp, chain)
+
+
+def test_garbled_d1_fails(tmp_path):
+    cmp, chain = write_run(tmp_path, d1_columns=1)
+    with pytest.raises(trim.TrimError, match="columns"):
+        trim.from_outputs(str(tmp_path), cmp, chain)
+
+
+def test_missing_file_fails(tmp_path):
+    cmp, chain = write_run(tmp_path)
+    os.remove(tmp_path / "d2.txt")
+    with pytest.raises(trim.TrimError, match="missing"):
+        trim.from_outputs(str(tmp_path), cmp, chain)
+
+
+def test_missing_gain_fails(tmp_path):
+    cmp, chain = write_run(tmp_path, chain="fig vd0 = 0\n")
     with pytest.raises(trim.TrimError, match="gain"):
-        trim.from_figures(cmp, trim.parse_figures("fig vd0 = 0\n"))
+        trim.from_outputs(str(tmp_path), cmp, chain)
 
 
 @pytest.mark.parametrize("text", ["fig gain = abc", "fig gain = nan", "fig gain 19.7",

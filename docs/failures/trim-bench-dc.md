@@ -18,3 +18,10 @@ corner's header: benches/trim_cmp.cir holds only the comparator, DAC, replica an
 .dc per code in a narrow window about the last trip), benches/trim_chain.cir only the chain, whose
 gain comes from a 1 mV step in RUN in the same transient that gives the offset (no RUN operating
 point is needed). The ac bench still measures the gain by .ac at each corner.
+
+**Then:** with the comparator and the DAC apart and TP/TN held (the present form), one mismatch
+sample (seed 5) needed gmin stepping at every point of the vd sweep, but only under signoff's
+start-up file (`ngbehavior=hsa`); by hand without it the same deck ran in 4 s. The cause was not
+found (neither the DAC, the B-sources nor the 20 mV split between TP and TN is it). Mitigation: the
+vd sweep was cut from 801 to 281 points (+-70 mV in 0.5 mV steps), so such a sample costs about a
+minute instead of a quarter of an hour; the cause stays open here.
