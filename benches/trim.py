@@ -3,8 +3,9 @@ comparator and DAC, the gain and the untrimmed offset from one chain transient.
 
 Run by signoff as a command bench: it fills the two deck templates benches/trim_cmp.cir and
 benches/trim_chain.cir with the corner's $SIGNOFF_HEADER and the cells' $SIGNOFF_NETLIST and runs both
-in ngspice in $SIGNOFF_DIR.  The first gives the comparator's differential first-stage current d1 at
-each input vd, and the DAC's differential current d2 at each code, both with TP and TN held at VREF;
+in ngspice in $SIGNOFF_DIR.  The first (one slow transient in two passes, see the deck) gives the
+comparator's differential first-stage current d1 at each input vd, and the DAC's differential
+current d2 at each code, both with TP and TN held at VREF, each the mean of the two passes;
 the comparator trips where d1(vd) + d2(code) = 0, so each code's trip is d1's inverse at -d2(code).
 The second gives the chain's output offset vd0 after START and RELEASE with the input shorted, then
 its gain from the detector's source (a 1 mV step in RUN).  Figures, referred to the chain input
@@ -74,7 +75,8 @@ def check_log(text, source="log"):
 
 
 def read_pairs(path, columns=2):
-    """Rows of an ngspice wrdata file: (x, y) or (x, y, x, z) -> lists of floats; anything else fails."""
+    """Rows of an ngspice wrdata file with the given number of columns, as lists of floats; anything
+    else fails."""
     rows = []
     if not os.path.isfile(path):
         raise TrimError(f"{path} is missing")
@@ -141,16 +143,63 @@ def compute(trips, gain, vd0):
     }
 
 
+# the timeline of benches/trim_cmp.cir (seconds)
+PASS1 = (5e-6, 145e-6)
+PASS2 = (150e-6, 290e-6)
+CODE_STEP = 2e-6
+SAMPLE_AT = 1.8e-6  # into each code's 2 us
+EDGE = 0.5e-6
+
+
+def currents_from_tran(rows):
+    """(vd grid, d1, d2 per code, c2 per code) from the rows of trim_cmp.txt: time vd time d1
+    time d2 time c2.  d1 is the mean of pass 1 (vd rising) and pass 2 (vd falling, interpolated
+    onto pass 1's vd); d2 and c2 are each code's mean over the two passes, read at 1.8 us into the
+    code's 2 us."""
+    import numpy as np
+
+    data = np.array(rows, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 8:
+        raise TrimError("trim_cmp.txt needs 8 columns: time vd time d1 time d2 time c2")
+    t = data[:, 0]
+    if not (np.allclose(t, data[:, 2]) and np.allclose(t, data[:, 4]) and np.allclose(t, data[:, 6])):
+        raise TrimError("trim_cmp.txt: the time columns disagree")
+    if np.any(np.diff(t) < 0):
+        raise TrimError("trim_cmp.txt: time goes backwards")
+    if t[0] > 0 or t[-1] < PASS2[1] * (1 - 1e-6):
+        raise TrimError(f"trim_cmp.txt covers {t[0]:.3g} to {t[-1]:.3g} s, not the two passes")
+    vd, d1, d2, c2 = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    # d1 from each pass's ramp, 0.5 us clear of its ends (where TP and TN swap over)
+    one = (t >= PASS1[0] + EDGE) & (t <= PASS1[1] - EDGE)
+    two = (t >= PASS2[0] + EDGE) & (t <= PASS2[1] - EDGE)
+    if one.sum() < 100 or two.sum() < 100:
+        raise TrimError("trim_cmp.txt: too few points in a pass")
+    v1, i1 = vd[one], d1[one]
+    v2, i2 = vd[two][::-1], d1[two][::-1]
+    if np.any(np.diff(v1) < 0) or np.any(np.diff(v2) < 0):
+        raise TrimError("trim_cmp.txt: vd does not ramp monotonically in a pass")
+    keep = np.concatenate(([True], np.diff(v1) > 0))
+    v1, i1 = v1[keep], i1[keep]
+    keep = np.concatenate(([True], np.diff(v2) > 0))
+    v2, i2 = v2[keep], i2[keep]
+    lo, hi = max(v1[0], v2[0]), min(v1[-1], v2[-1])
+    inside = (v1 >= lo) & (v1 <= hi)
+    grid = v1[inside]
+    mean_d1 = (i1[inside] + np.interp(grid, v2, i2)) / 2
+    d2_codes, c2_codes = [], []
+    for code in range(CODES):
+        ta = PASS1[0] + code * CODE_STEP + SAMPLE_AT
+        tb = PASS2[0] + code * CODE_STEP + SAMPLE_AT
+        d2_codes.append((np.interp(ta, t, d2) + np.interp(tb, t, d2)) / 2)
+        c2_codes.append((np.interp(ta, t, c2) + np.interp(tb, t, c2)) / 2)
+    return list(grid), list(mean_d1), d2_codes, c2_codes
+
+
 def from_outputs(folder, cmp_figures, chain_figures):
     """compute() on what the two decks wrote and printed; anything missing fails."""
-    d1_rows = read_pairs(os.path.join(folder, "d1.txt"), 2)
-    d2_rows = read_pairs(os.path.join(folder, "d2.txt"), 4)
-    if len(d2_rows) != CODES:
-        raise TrimError(f"d2.txt holds {len(d2_rows)} codes, not {CODES}")
-    if [round(r[0]) for r in d2_rows] != list(range(CODES)):
-        raise TrimError("d2.txt does not hold the codes 0 to 63 in order")
-    trips = trips_from_currents([r[0] for r in d1_rows], [r[1] for r in d1_rows],
-                                [r[1] for r in d2_rows])
+    rows = read_pairs(os.path.join(folder, "trim_cmp.txt"), 8)
+    vd, d1, d2, c2 = currents_from_tran(rows)
+    trips = trips_from_currents(vd, d1, d2)
     try:
         gain = chain_figures["gain"]
         vd0 = chain_figures["vd0"]
@@ -159,7 +208,7 @@ def from_outputs(folder, cmp_figures, chain_figures):
         raise TrimError(f"figure {missing.args[0]} missing from the deck's output") from None
     figures = compute(trips, gain, vd0)
     for code in (0, 31, 32, 63):
-        figures[f"dac_cm{code}_na"] = d2_rows[code][3] * 1e9
+        figures[f"dac_cm{code}_na"] = c2[code] * 1e9
     figures.update(extra)
     return figures
 

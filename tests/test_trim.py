@@ -82,18 +82,34 @@ def test_wrong_count_fails():
 G = 3.5e-6  # A/V, the first stage's differential transconductance
 
 
-def write_run(folder, skip_code=None, d1_columns=2, chain="fig vd0 = 0.002\nfig gain = 19.7\n"):
-    """A synthetic run: a linear first stage (d1 = G vd) and a DAC whose differential current makes
-    the trips of linear()."""
-    vd = [-0.08 + 0.0002 * i for i in range(801)]
-    with open(folder / "d1.txt", "w") as handle:
-        for v in vd:
-            handle.write(f"{v:.8e} {G * v:.8e}\n" if d1_columns == 2 else f"{v:.8e}\n")
-    with open(folder / "d2.txt", "w") as handle:
-        for k, t in enumerate(linear()):
-            if k == skip_code:
-                continue
-            handle.write(f"{k:.8e} {-G * t:.8e} {k:.8e} {1e-12 * k:.8e}\n")
+def write_run(folder, skip_tail=False, columns=8, chain="fig vd0 = 0.002\nfig gain = 19.7\n"):
+    """A synthetic trim_cmp.txt on the deck's timeline: a linear first stage (d1 = G vd, plus an
+    output-conductance part of opposite sign in the two passes, which the mean must cancel) and a
+    DAC whose differential current makes the trips of linear()."""
+    trips = linear()
+    rows = []
+    t = 0.0
+    while t <= 290e-6 + 1e-12:
+        if t < 5e-6:
+            vd, sign = -0.07, 1
+        elif t <= 145e-6:
+            vd, sign = -0.07 + 0.14 * (t - 5e-6) / 140e-6, 1
+        elif t < 150e-6:
+            vd, sign = 0.07, -1
+        else:
+            vd, sign = 0.07 - 0.14 * (t - 150e-6) / 140e-6, -1
+        start = 5e-6 if t < 147.5e-6 else 150e-6
+        code = min(63, int(max(t - start, 0) // 2e-6))
+        d1 = G * vd + sign * 1.4e-9
+        d2 = -G * trips[code]
+        rows.append((t, vd, d1, d2, 1e-12 * code))
+        t += 0.05e-6
+    if skip_tail:
+        rows = rows[: len(rows) // 2]
+    with open(folder / "trim_cmp.txt", "w") as handle:
+        for t, vd, d1, d2, c2 in rows:
+            words = [t, vd, t, d1, t, d2, t, c2][:columns]
+            handle.write(" ".join(f"{w:.10e}" for w in words) + "\n")
     cmp = trim.parse_figures("fig dac_ua = 0.49\n")
     return cmp, trim.parse_figures(chain)
 
@@ -101,9 +117,10 @@ def write_run(folder, skip_code=None, d1_columns=2, chain="fig vd0 = 0.002\nfig 
 def test_trips_invert_d1_exactly(tmp_path):
     cmp, chain = write_run(tmp_path)
     f = trim.from_outputs(str(tmp_path), cmp, chain)
-    assert f["step_mv"] == pytest.approx(LSB / 19.7 * 1e3, rel=1e-6)
-    assert f["untrimmed_mv"] == pytest.approx(2.0 / 19.7, rel=1e-6)
-    assert f["dac_cm63_na"] == pytest.approx(0.063, rel=1e-6)
+    assert f["step_mv"] == pytest.approx(LSB / 19.7 * 1e3, rel=1e-4)
+    assert f["step_min_mv"] == pytest.approx(LSB / 19.7 * 1e3, rel=1e-4)
+    assert f["untrimmed_mv"] == pytest.approx(2.0 / 19.7, rel=1e-4)
+    assert f["dac_cm63_na"] == pytest.approx(0.063, rel=1e-3)
     assert f["dac_ua"] == pytest.approx(0.49)
 
 
@@ -127,21 +144,21 @@ def test_current_beyond_the_stage_fails():
         trim.trips_from_currents(vd, [-1e-8, 0.0, 1e-8], [5e-8])
 
 
-def test_missing_code_fails(tmp_path):
-    cmp, chain = write_run(tmp_path, skip_code=17)
+def test_cut_run_fails(tmp_path):
+    cmp, chain = write_run(tmp_path, skip_tail=True)
     with pytest.raises(trim.TrimError):
         trim.from_outputs(str(tmp_path), cmp, chain)
 
 
 def test_garbled_d1_fails(tmp_path):
-    cmp, chain = write_run(tmp_path, d1_columns=1)
+    cmp, chain = write_run(tmp_path, columns=6)
     with pytest.raises(trim.TrimError, match="columns"):
         trim.from_outputs(str(tmp_path), cmp, chain)
 
 
 def test_missing_file_fails(tmp_path):
     cmp, chain = write_run(tmp_path)
-    os.remove(tmp_path / "d2.txt")
+    os.remove(tmp_path / "trim_cmp.txt")
     with pytest.raises(trim.TrimError, match="missing"):
         trim.from_outputs(str(tmp_path), cmp, chain)
 

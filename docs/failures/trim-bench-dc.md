@@ -19,9 +19,11 @@ corner's header: benches/trim_cmp.cir holds only the comparator, DAC, replica an
 gain comes from a 1 mV step in RUN in the same transient that gives the offset (no RUN operating
 point is needed). The ac bench still measures the gain by .ac at each corner.
 
-**Then:** with the comparator and the DAC apart and TP/TN held (the present form), one mismatch
-sample (seed 5) needed gmin stepping at every point of the vd sweep, but only under signoff's
-start-up file (`ngbehavior=hsa`); by hand without it the same deck ran in 4 s. The cause was not
-found (neither the DAC, the B-sources nor the 20 mV split between TP and TN is it). Mitigation: the
-vd sweep was cut from 801 to 281 points (+-70 mV in 0.5 mV steps), so such a sample costs about a
-minute instead of a quarter of an hour; the cause stays open here.
+**Then:** with the comparator and the DAC apart and TP/TN held, .dc sweeps of vd and of the code
+needed gmin stepping at every point under signoff's start-up file (`ngbehavior=hsa`), at tt and in
+the samples alike; by hand without it the same deck ran in 4 s. The cause was not found (neither
+the DAC, the B-sources nor the 20 mV split between TP and TN is it).
+**Fix:** the sweeps are one slow transient (benches/trim_cmp.cir: vd ramped up and back down, the
+code stepped every 2 us in each pass), which ngspice's time stepping carries through: 8 s a run
+under hsa, and at tt the same steps and range as the .dc form (0.0760 against 0.0755 mV largest,
++-2.353 mV range).
