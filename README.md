@@ -25,10 +25,39 @@ stand in the locked file signoff/slicer.limits.toml (an exact copy, never edited
 
 Every figure below is from the **schematic** (no block is drawn yet; nothing is extracted), from
 the run named in its column: **CI** is `signoff run signoff/slicer.toml` as `.ci/run` ran it on
-@CIDATE@ (build/signoff/slicer/report.json). ss is ss_1v62_0c (ss, 1.62 V, 0 C, res and cap high),
+2026-12-24 (the same figures as `signoff run signoff/slicer.toml` run by hand before it) (build/signoff/slicer/report.json). ss is ss_1v62_0c (ss, 1.62 V, 0 C, res and cap high),
 ff is ff_1v98_70c (ff, 1.98 V, 70 C, res and cap low).
 
-@RESULTS@
+| # | Row (specification) | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|---|
+| 1 | Residual offset after calibration, input-referred | +-0.3 mV | -0.015 mV | -0.027 mV | +0.034 mV | cal |
+| 1 | the same, ten fixed-seed mismatch samples at tt | +-0.3 mV | -0.089 to +0.007 mV | | | cal |
+| 2 | Pattern at a 2 mV step, after calibration | 16 of 16 chips | 16 | 16 | 16 | pattern |
+| 3 | Upper -3 dB frequency, from the detector's source | >= 100 kHz | 120.1 kHz | 108.3 kHz | 132.9 kHz | ac |
+| 4 | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | <= 150 uV | 20.4 uV | 19.0 uV | 23.2 uV | noise |
+| 5 | Supply current, clock stopped (tt, 1.8 V) | <= 12 uA | 6.36 uA | | | idle |
+| 10 | Stretch: supply current | <= 8 uA | 6.36 uA (met) | | | idle |
+| 6 | Calibration from EN, after a supply ramp | <= 150 us | 119.5 us | 119.5 us | 119.5 us | cal |
+| 7 | Phase margin, OTA (worse of START and RUN) | >= 55 deg | 73.8 | 76.1 | 73.1 | ota_loop |
+| 7 | Phase margin, OTA common-mode loop | >= 55 deg | 69.1 | 72.2 | 66.0 | cm_loop |
+| 7 | Phase margin, replica-bias loop | >= 55 deg | 75.6 | 76.1 | 74.5 | replica_loop |
+| | Self-biased loops settled after the supply ramp | <= 40 us | 22.3 us | 18.0 us | 25.6 us | startup |
+| | Trim step, largest of 63, input-referred | <= 0.1 mV | 0.076 mV | 0.075 mV | 0.077 mV | trim |
+| | Trim range beyond the untrimmed offset, ten samples at tt | >= 0 mV | 1.81 to 2.39 mV | | | trim |
+| 8 | Model residual offset against the transistors | <= 0.1 mV | no bench yet (model not built) | | | model |
+| 9 | Stretch: bit error rate at 1 mV (model) | <= 1e-3 | no bench yet | | | model |
+| | Logic: cocotb bench, slack, routing | 0 failures, >= 0 ns, 0 | no bench yet (the Icarus test passes) | | | logic, flow |
+
+Information from the same runs: stage gain 19.71 (tt), 19.75 (ss), 19.61 (ff) with its phase at
+1 kHz -0.4 deg (the chain's sign, design review R3); -3 dB frequency from the pins 1.0 MHz (tt); noise
+with the detector's 300 kOhm made noisy 37.8 uV (tt); OTA current 4.03 uA and GBW in RUN 20.5 MHz
+(tt, 18.7 MHz ss); replica output within 1.1 mV of VREF at every corner; calibrated code 31 at each
+corner (mismatch samples: 24 to 35); trim range about +-2.35 mV at each corner, the step in the mismatch
+samples 0.074 to 0.094 mV (unit mismatch, about 3 % a unit); hysteresis seen on the cal bench's slow
+ramps 0.23 to 0.33 mV (chain lag on the ramp included). The noise figure is the small-signal noise of
+the RUN state from .noise; ngspice's devices are silent in transient, so the noise of the clocked
+calibration is not simulated. With no carrier present OUT toggles on noise: the toggle rate is not
+estimated yet (datasheet, pending).
 
 Rows still open, with their figures and reasons, are listed in signoff/pending, which CI prints.
 
