@@ -59,6 +59,12 @@ the RUN state from .noise; ngspice's devices are silent in transient, so the noi
 calibration is not simulated. With no carrier present OUT toggles on noise: the toggle rate is not
 estimated yet (datasheet, pending).
 
+![OUT against the input envelope at tt](docs/pattern_tt.png)
+
+docs/pattern_tt.png: the pattern bench at tt (schematic), made by `make demo` (benches/plot_pattern.py
+from `signoff sim signoff/slicer.toml pattern --corner tt`): calibration to 140 us, then the 16 chips,
+each window shaded green where OUT holds the right level.
+
 Rows still open, with their figures and reasons, are listed in signoff/pending, which CI prints.
 
 ## Commands
