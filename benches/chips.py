@@ -13,24 +13,14 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import manchester  # noqa: E402
+import wrdata  # noqa: E402
 
 MAX_GAP_S = 1e-6
 
 
 def read_wrdata(path):
     """Rows of (time, value) from an ngspice wrdata file of one vector; anything else is an error."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: expected 'time value', got {line.strip()!r}")
-            try:
-                rows.append((float(words[0]), float(words[1])))
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not numbers: {line.strip()!r}") from None
+    rows = wrdata.read_columns(path, 2, ValueError, "'time value'")
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two samples")
     if any(b[0] < a[0] for a, b in zip(rows, rows[1:])):

@@ -21,6 +21,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+
 MIN_ROWS = 10
 F_REL_TOL = 1e-9
 LOW_PHASE_MAX_DEG = 45.0     # farther from 0 at the lowest frequency: the bench's loop gain is negative
@@ -33,27 +36,12 @@ class MarginError(ValueError):
 
 def read_loop(path):
     """(f, T) arrays from a `wrdata NAME tre tim` file, checked."""
-    if not os.path.isfile(path):
-        raise MarginError(f"{path}: no such file")
     rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 4:
-                raise MarginError(f"{path}:{number}: expected 'f re f im' (4 columns), got {line.strip()!r}")
-            try:
-                f1, re_t, f2, im_t = (float(w) for w in words)
-            except ValueError:
-                raise MarginError(f"{path}:{number}: not numbers: {line.strip()!r}") from None
-            if not all(math.isfinite(x) for x in (f1, re_t, f2, im_t)):
-                raise MarginError(f"{path}:{number}: NaN or infinite value: {line.strip()!r}")
-            if abs(f1 - f2) > F_REL_TOL * max(abs(f1), abs(f2)):
-                raise MarginError(f"{path}:{number}: the two frequency columns differ ({f1!r}, {f2!r})")
-            rows.append((f1, complex(re_t, im_t)))
-    if not rows:
-        raise MarginError(f"{path}: empty")
+    for number, (f1, re_t, f2, im_t) in enumerate(
+            wrdata.read_columns(path, 4, MarginError, "'f re f im' (4 columns)"), 1):
+        if abs(f1 - f2) > F_REL_TOL * max(abs(f1), abs(f2)):
+            raise MarginError(f"{path}: row {number}: the two frequency columns differ ({f1!r}, {f2!r})")
+        rows.append((f1, complex(re_t, im_t)))
     if len(rows) < MIN_ROWS:
         raise MarginError(f"{path}: {len(rows)} rows, fewer than {MIN_ROWS}")
     f = np.array([r[0] for r in rows])

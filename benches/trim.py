@@ -34,6 +34,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CODES = 64
@@ -75,28 +78,9 @@ def check_log(text, source="log"):
 
 
 def read_pairs(path, columns=2):
-    """Rows of an ngspice wrdata file with the given number of columns, as lists of floats; anything
-    else fails."""
-    rows = []
-    if not os.path.isfile(path):
-        raise TrimError(f"{path} is missing")
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != columns:
-                raise TrimError(f"{path}:{number}: expected {columns} columns, got {line.strip()!r}")
-            try:
-                values = [float(w) for w in words]
-            except ValueError:
-                raise TrimError(f"{path}:{number}: not numbers: {line.strip()!r}") from None
-            if not all(math.isfinite(v) for v in values):
-                raise TrimError(f"{path}:{number}: {line.strip()!r}")
-            rows.append(values)
-    if not rows:
-        raise TrimError(f"{path} is empty")
-    return rows
+    """Rows of an ngspice wrdata file with the given number of columns, as tuples of floats;
+    anything else fails."""
+    return wrdata.read_columns(path, columns, TrimError)
 
 
 def trips_from_currents(vd, d1, d2):

@@ -58,7 +58,7 @@ def test_half_swing_is_not_a_level():
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValueError, match="no such file"):
         chips.read_wrdata(tmp_path / "absent.txt")
     bad = tmp_path / "bad.txt"
     bad.write_text("0 1.8\n1e-6 oops\n")
@@ -82,3 +82,14 @@ def test_main_reads_the_run_folder(tmp_path, capsys):
     (tmp_path / "pattern_out.txt").write_text("\n".join(f"{t:.6e} {v:.4f}" for t, v in waveform(manchester.chips())))
     assert chips.main(["chips.py", str(tmp_path), "1.8"]) == 0
     assert "chips_right = 16" in capsys.readouterr().out
+
+
+def test_shared_reader_rejects_nan_and_empty(tmp_path):
+    nan = tmp_path / "nan.txt"
+    nan.write_text("0 1.8\n1e-6 nan\n")
+    with pytest.raises(ValueError, match="NaN"):
+        chips.read_wrdata(nan)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n")
+    with pytest.raises(ValueError, match="empty"):
+        chips.read_wrdata(empty)
