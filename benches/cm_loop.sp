@@ -1,6 +1,6 @@
 gwaro-slicer cm_loop: common-mode (CMFB) loop gain of the gain-stage OTA by double injection, START and RUN
 * The loop is broken at the OTA's output pins (outp_o, outn_o); the nets beyond the break (outp,
-* outn) carry the cap network, the comparator's load estimate and the far ends of the OTA's CMFB
+* outn) carry the cap network, the comparator (with its replica, DAC and bias) and the far ends of the OTA's CMFB
 * sense resistors (ports CMSP/CMSN, which gain_stage ties to OUTP/OUTN), so that the break opens
 * the differential loop and the CMFB loop at the same point.
 * Middlebrook's double injection, common mode: a voltage run (vinjp and vinjn +1 across the break,
@@ -20,6 +20,9 @@ gwaro-slicer cm_loop: common-mode (CMFB) loop gain of the gain-stage OTA by doub
 .include ../analog/bias.sp
 .include ../analog/ota.sp
 .include ../analog/cap_network.sp
+.include ../analog/comparator.sp
+.include ../analog/replica_bias.sp
+.include ../analog/trim_dac.sp
 
 * supply, reference and bias; vota measures the OTA's own supply current
 vdd vdd 0 {vdd}
@@ -43,11 +46,16 @@ vinjn outn outn_o dc 0 ac 1
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
-* load of the stage outputs. ESTIMATE: the comparator's input, 20 fF each, until analog/comparator.sp
-* exists (the lead replaces these two lines with the comparator instance); plus slicer_analog's own
-* wire-load estimate of the output runs (10 fF each)
-ccmp_p outp 0 20f
-ccmp_n outn 0 20f
+* load of the stage outputs: the comparator itself, with the replica bias, trim DAC (code 32) and
+* bias block that feed it as in slicer_analog (on its own supply source, so the OTA's current stays
+* apart); plus slicer_analog's own wire-load estimate of the output runs (10 fF each)
+vddk vddk 0 {vdd}
+iibk vddk ibk 200n
+xbk vddk 0 ibk vbnk vbpk bias
+xrk vddk 0 vref vbnk nctlk pctlk repok repok replica_bias
+xcmp vddk 0 outp outn cout tpk tnk nctlk pctlk vref comparator
+xdk vddk 0 vbnk 0 0 0 0 0 vddk tpk tnk trim_dac
+ccout cout 0 5f
 cw_outp outp 0 10f
 cw_outn outn 0 10f
 
