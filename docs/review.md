@@ -18,7 +18,7 @@ A finding whose part is not built says so.
 | R7 | Reset switch and pseudo-resistors are PMOS with their wells on their own side's output (analog/cap_network.sp) | cal bench drift_mv: not built (the RUN .op with gmin 1e-15 is not in the bench yet) | not shown yet: pending item `drift` |
 | R8 | First stage degenerated (Rd = 2/gm): the step follows gm/(1+x), and the poly resistor's corner moves it the other way (analog/comparator.sp) | trim bench step_mv, the largest of 63 steps, every corner (row trim_step) | step_mv 0.076 / 0.075 / 0.077 mV (tt/ss/ff, all <= 0.09); mismatch samples up to 0.094 mV (unit mismatch): CI run |
 | R9 | Full scale 133 nA, 67 nA a side = 0.33 of the 200 nA node current (degenerated pair) | trim bench range_lo_mv, range_hi_mv and cover_mv (row trim_cover) | range +-2.35 mV (tt), +-2.33 (ss), +-2.39 (ff); cover 1.81 mV worst of ten seeds: CI run |
-| R10 | Input-short network: series transmission gates open, INP, INN and both outer plates joined at one node (analog/cap_network.sp) | a cal run with a +-20 mV envelope present during calibration: not built (make target to come) | not shown yet: pending item `envelope_cal` |
+| R10 | Input-short network: series transmission gates open, INP, INN and both outer plates joined at one node (analog/cap_network.sp) | cal_envelope bench: the cal bench with a +-20 mV, 12.5 kHz envelope present through the calibration; its residual_mv against the cal bench's at the same corner | residual -0.020 / -0.029 / -0.012 mV with the envelope against -0.015 / -0.027 / +0.034 mV without (tt/ss/ff): shifts 0.005, 0.003 and 0.046 mV, within 0.1 mV (sim runs of both benches, nominal devices; not run with mismatch samples) |
 | R11 | Every comparator stage starved from NCTL/PCTL; starved Schmitt before OUT | idle bench at the calibrated zero and +-0.1 mV (row supply_current, worst of three) | idd_ua 6.36 uA, the worst of the three inputs (tt): CI run |
 | R12 | The idle bench calibrates through DONE with the logic gating its own clock (d_cosim) | idle bench done_us and idd_ua | idle bench reaches DONE and measures with the clock gated: 6.36 uA: CI run |
 | R13 | EN low holds reset, clears DONE, stops the clock; RST_N and EN released through a 2-flop synchroniser; controls from flops that reset to 1, 1, 1 (rtl/cal_fsm.sv) | rtl/tb_cal_fsm.sv (make rtl-test): release 1 ns either side of a clock edge, EN pulse in SEARCH, EN after DONE; the cocotb cases are not built | make rtl-test: 69 searches, 82001 checks, 0 failures; cocotb cases not built (pending: logic) |
