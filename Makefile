@@ -1,13 +1,23 @@
 # gwaro-slicer: build, test and demo. `make test` is the project's test command (.ci/run calls it).
-PYTHON  ?= python3
 IVERILOG ?= iverilog
 BUILD   := build
+# The Python packages that the project imports (requirements.txt) live in a venv of its own, made on
+# first use; it goes first on PATH, so that the `python3` of signoff's post scripts and command
+# benches is this one too.
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate
 
-all: $(BUILD)/cal_fsm_cosim.vvp check-generated
+all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated
+
+$(VENV)/ok: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 # The calibration logic compiled for ngspice's d_cosim (Icarus, ivlng): the cal, pattern and idle
 # benches name this file in their sim_args.
@@ -16,13 +26,13 @@ $(BUILD)/cal_fsm_cosim.vvp: rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 	$(IVERILOG) -g2012 -o $@ rtl/cal_fsm_cosim.sv rtl/cal_fsm.sv
 
 # Generated files are committed; this fails if one is out of date with its generator.
-check-generated:
+check-generated: $(VENV)/ok
 	$(PYTHON) benches/manchester.py | cmp -s - benches/pattern_src.inc || \
 	  { echo "benches/pattern_src.inc is not what benches/manchester.py makes: run make regenerate"; exit 1; }
 	$(PYTHON) analog/gen_trim_dac.py | cmp -s - analog/trim_dac.sp || \
 	  { echo "analog/trim_dac.sp is not what analog/gen_trim_dac.py makes: run make regenerate"; exit 1; }
 
-regenerate:
+regenerate: $(VENV)/ok
 	$(PYTHON) benches/manchester.py > benches/pattern_src.inc
 	$(PYTHON) analog/gen_trim_dac.py > analog/trim_dac.sp
 
@@ -32,7 +42,7 @@ rtl-test:
 	$(IVERILOG) -g2012 -o $(BUILD)/tb_cal_fsm.vvp rtl/tb_cal_fsm.sv rtl/cal_fsm.sv
 	vvp -n $(BUILD)/tb_cal_fsm.vvp
 
-pytest:
+pytest: $(VENV)/ok
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off: every configuration in signoff/. Only a last line SIGNOFF PASS is signed off; OPEN
@@ -48,7 +58,7 @@ demo: all
 	$(PYTHON) benches/plot_pattern.py build/signoff/slicer.sim.pattern/spec/pattern/tt $(BUILD)/demo/pattern.png
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
-sizing:
+sizing: $(VENV)/ok
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 

@@ -76,8 +76,11 @@ On a fresh machine (Debian with the kit in $PDK_ROOT, ngspice 45, Icarus 13 and 
     make test     # the project's tests: pytest, the Icarus test of the logic, then
                   # `signoff run` on each configuration in signoff/ (what .ci/run calls)
 
-`.ci/run` installs what they need (apt packages, a Python venv from requirements.txt), builds
-everything from source with `make`, and runs `make test`.
+Both make their own set-up: the Python packages that the project imports (requirements.txt) go into
+a venv in build/venv on first use. `.ci/run` adds the apt packages (after `apt-get update`), builds
+everything from source with `make all`, prints signoff/pending and runs `make test`. Also:
+`make rtl-test` (the Icarus test of the logic alone), `make regenerate` (the generated netlist and
+pattern source), `make sizing` (the gm/ID and delay tables, a few minutes).
 
 The project needs **`signoff`**, its sign-off command (`signoff help`): it runs the benches at the
 three corners and ten fixed-seed mismatch samples and judges every row. Only its last line
