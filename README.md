@@ -25,7 +25,7 @@ stand in the locked file signoff/slicer.limits.toml (an exact copy, never edited
 
 Every figure below is from the **schematic** (no block is drawn yet; nothing is extracted), from
 the run named in its column: **CI** is `signoff run signoff/slicer.toml` as `.ci/run` ran it on
-2026-12-24 (the same figures as `signoff run signoff/slicer.toml` run by hand before it) (build/signoff/slicer/report.json). ss is ss_1v62_0c (ss, 1.62 V, 0 C, res and cap high),
+2026-12-24 (clean clone, empty HOME, CI wall time 118 s on 8 cores) (build/signoff/slicer/report.json). ss is ss_1v62_0c (ss, 1.62 V, 0 C, res and cap high),
 ff is ff_1v98_70c (ff, 1.98 V, 70 C, res and cap low).
 
 | # | Row (specification) | Limit | tt | ss | ff | Bench |
@@ -38,8 +38,8 @@ ff is ff_1v98_70c (ff, 1.98 V, 70 C, res and cap low).
 | 5 | Supply current, clock stopped (tt, 1.8 V) | <= 12 uA | 6.36 uA | | | idle |
 | 10 | Stretch: supply current | <= 8 uA | 6.36 uA (met) | | | idle |
 | 6 | Calibration from EN, after a supply ramp | <= 150 us | 119.5 us | 119.5 us | 119.5 us | cal |
-| 7 | Phase margin, OTA (worse of START and RUN) | >= 55 deg | 73.8 | 76.1 | 73.1 | ota_loop |
-| 7 | Phase margin, OTA common-mode loop | >= 55 deg | 69.1 | 72.2 | 66.0 | cm_loop |
+| 7 | Phase margin, OTA (worse of START and RUN) | >= 55 deg | 73.9 | 76.3 | 73.2 | ota_loop |
+| 7 | Phase margin, OTA common-mode loop | >= 55 deg | 69.7 | 72.7 | 66.5 | cm_loop |
 | 7 | Phase margin, replica-bias loop | >= 55 deg | 75.6 | 76.1 | 74.5 | replica_loop |
 | | Self-biased loops settled after the supply ramp | <= 40 us | 22.3 us | 18.0 us | 25.6 us | startup |
 | | Trim step, largest of 63, input-referred | <= 0.1 mV | 0.076 mV | 0.075 mV | 0.077 mV | trim |
@@ -57,7 +57,10 @@ samples 0.074 to 0.094 mV (unit mismatch, about 3 % a unit); hysteresis seen on 
 ramps 0.23 to 0.33 mV (chain lag on the ramp included). The noise figure is the small-signal noise of
 the RUN state from .noise; ngspice's devices are silent in transient, so the noise of the clocked
 calibration is not simulated. With no carrier present OUT toggles on noise: the toggle rate is not
-estimated yet (datasheet, pending).
+estimated yet (datasheet, pending). A +-20 mV envelope present through the calibration moves the
+residual by 0.005, 0.003 and 0.046 mV (tt, ss, ff; bench cal_envelope against cal, design review R10;
+`signoff sim` runs: `signoff run` runs no bench that no row reads).
+The OTA, CM and replica loop benches carry the comparator itself as the stage's load.
 
 ![OUT against the input envelope at tt](docs/pattern_tt.png)
 
