@@ -10,9 +10,14 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate
+.PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout
 
-all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated
+all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
+
+# The drawn core (comparator, replica_bias, trim_dac): GDS in build/layout, never committed. Devices
+# come from Magic's sky130 generators (layout/kit.py); the script places and wires them.
+layout: $(VENV)/ok
+	$(PYTHON) layout/core.py
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)

@@ -52,5 +52,5 @@ XPA2 NCTL VREF ATL ATL sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 
 XNA1 AD AD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNA2 NCTL AD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Miller compensation across the replica stage (NCTL to REPO): 0.5 pF
-XCC NCTL REPO sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
+XCC REPO NCTL sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 .ends replica_bias

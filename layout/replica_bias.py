@@ -1,0 +1,66 @@
+"""replica_bias: pfets in one row, nfets in another, the nets on met3 tracks between them, the
+Miller capacitor to the right."""
+
+import gdstk
+
+from kit import M3, M4, channel, label, rect, via, wire, Row, Placed
+
+DEVICES = {
+    "rb_p_unit": ("pfet_01v8", {"w": 2, "l": 2, "viagl": 100}),
+    "rb_p_rep": ("pfet_01v8_lvt", {"w": 2, "l": 1, "viagl": 100}),
+    "rb_p_amp": ("pfet_01v8_lvt", {"w": 1, "l": 1, "viagl": 100}),
+    "rb_n_unit": ("nfet_01v8", {"w": 2, "l": 2, "viagl": 100}),
+    "rb_n_rep": ("nfet_01v8_lvt", {"w": 1, "l": 4, "viagl": 100}),
+    "rb_n_mirror": ("nfet_01v8", {"w": 1, "l": 2, "viagl": 100}),
+    "rb_cc": ("cap_mim_m3_1", {"w": 15.5, "l": 15.5}),
+}
+PORTS = ["VDD", "VSS", "VREF", "VBN", "NCTL", "PCTL", "REPO", "AIN"]
+
+
+def mos(source, gate, drain, body):
+    return {"left": source, "gate": gate, "right": drain, "body": body}
+
+
+def draw(devices):
+    cell = gdstk.Cell("replica_bias")
+    d = devices
+    top = Row([
+        (d["rb_p_unit"], mos("VDD", "PCTL", "PCTL", "VDD")),       # XPPC
+        (d["rb_p_unit"], mos("VDD", "PCTL", "RSP", "VDD")),        # XPRT
+        (d["rb_p_rep"], mos("RSP", "VREF", "REPO", "RSP")),        # XPRA
+        (d["rb_p_unit"], mos("VDD", "PCTL", "AT1", "VDD")),        # XPAT1
+        (d["rb_p_unit"], mos("AT1", "PCTL", "ATL", "VDD")),        # XPAT2
+        (d["rb_p_amp"], mos("ATL", "AIN", "AD", "ATL")),           # XPA1
+        (d["rb_p_amp"], mos("ATL", "VREF", "NCTL", "ATL")),        # XPA2
+    ], gap=1.4)
+    bottom = Row([
+        (d["rb_n_unit"], mos("VSS", "VBN", "PCTL", "VSS")),        # XNPC
+        (d["rb_n_unit"], mos("VSS", "NCTL", "RSN", "VSS")),        # XNRT
+        (d["rb_n_rep"], mos("RSN", "VREF", "REPO", "VSS")),        # XNRA
+        (d["rb_n_mirror"], mos("VSS", "AD", "AD", "VSS")),         # XNA1
+        (d["rb_n_mirror"], mos("VSS", "AD", "NCTL", "VSS")),       # XNA2
+    ], gap=1.0)
+    routed = channel(cell, top, bottom, order=["VSS", "VBN", "RSN", "REPO", "NCTL", "AD", "PCTL", "VREF",
+                                                "AIN", "ATL", "AT1", "RSP", "VDD"])
+    tracks = routed["tracks"]
+
+    # Miller capacitor: bottom plate (met3) on NCTL, top plate (met4) on REPO
+    cap = d["rb_cc"]
+    centre_y = (tracks["REPO"] + tracks["NCTL"]) / 2
+    cap_x = routed["x1"] + 4.0 - cap.x0
+    placed = Placed(cell, cap, cap_x, centre_y - (cap.y0 + cap.y1) / 2)
+    _, (bx0, by0, bx1, by1) = placed.terminal("top")
+    plate_left = cap_x + cap.x0
+    def track_end(net):
+        return max(s[0] for s in routed["stubs"] if s[3] == net)
+
+    wire(cell, M3, [(track_end("NCTL"), tracks["NCTL"]), (plate_left + 1.0, tracks["NCTL"])], 0.4)
+    x_via = plate_left - 1.5
+    wire(cell, M3, [(track_end("REPO"), tracks["REPO"]), (x_via, tracks["REPO"])], 0.4)
+    via(cell, M3, M4, x_via, tracks["REPO"])
+    wire(cell, M4, [(x_via, tracks["REPO"]), (bx0 + 1.0, tracks["REPO"])], 0.6)
+
+    for port in PORTS:
+        xs = [s[0] for s in routed["stubs"] if s[3] == port]
+        label(cell, M3, port, min(xs), tracks[port])
+    return cell
