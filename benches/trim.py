@@ -41,6 +41,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CODES = 64
 FIG = re.compile(r"^fig ([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+LEAVES = ("bias", "ota", "cap_network", "comparator", "replica_bias", "trim_dac")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class TrimError(RuntimeError):
@@ -197,21 +199,39 @@ def from_outputs(folder, cmp_figures, chain_figures):
     return figures
 
 
-def fill(template, header, netlist):
-    text = open(template).read()
-    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT)):
-        text = text.replace(key, value)
+def undrawn_leaves(netlist_text):
+    """The leaf blocks that the cells' netlist does not define, in LEAVES order."""
+    defined = {name.lower() for name in SUBCKT.findall(netlist_text)}
+    return [leaf for leaf in LEAVES if leaf not in defined]
+
+
+def fill(template, header, netlist, schematics=()):
+    """The deck from its template: the corner's header, the cells' netlist and, after it, the
+    schematics of the leaves that the netlist lacks (a configuration that lists only drawn cells)."""
+    leaves = "".join(f"\n.include {ROOT}/analog/{leaf}.sp" for leaf in schematics)
+    lines = []
+    for line in open(template).read().splitlines():
+        if line.startswith(".include") and "@NETLIST@" in line:
+            line = line.replace("@NETLIST@", netlist) + leaves
+        for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", ROOT)):
+            line = line.replace(key, value)
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
     if "@" in "".join(line for line in text.splitlines() if line.startswith(".include")):
         raise TrimError(f"{template}: a placeholder was left unfilled")
     return text
 
 
 def run_decks(folder, header, netlist):
+    schematics = undrawn_leaves(open(netlist).read())
+    if schematics:
+        print(f"note: leaves not in the cells' netlist, simulated as schematics: {', '.join(schematics)}",
+              file=sys.stderr)
     procs = []
     for name in ("trim_cmp", "trim_chain"):
         deck = os.path.join(folder, f"{name}.sp")
         with open(deck, "w") as handle:
-            handle.write(fill(os.path.join(HERE, f"{name}.cir"), header, netlist))
+            handle.write(fill(os.path.join(HERE, f"{name}.cir"), header, netlist, schematics))
         log = open(os.path.join(folder, f"{name}.log"), "w")
         procs.append((name, subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                              stderr=subprocess.STDOUT), log))

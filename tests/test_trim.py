@@ -202,3 +202,30 @@ def test_command_with_missing_header_fails(tmp_path):
     result = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_undrawn_leaves_are_the_ones_the_netlist_lacks():
+    netlist = ".subckt comparator VDD VSS\n.ends\n.SUBCKT Trim_DAC VDD\n.ends\n  .subckt replica_bias A\n.ends\n"
+    assert trim.undrawn_leaves(netlist) == ["bias", "ota", "cap_network"]
+    assert trim.undrawn_leaves("".join(f".subckt {leaf} A\n.ends\n" for leaf in trim.LEAVES)) == []
+    assert trim.undrawn_leaves("* nothing here\n") == list(trim.LEAVES)
+
+
+def test_fill_puts_the_schematics_after_the_netlist(tmp_path):
+    template = tmp_path / "deck.cir"
+    template.write_text("title\n.include @HEADER@\n.include @NETLIST@\n.end\n")
+    text = trim.fill(str(template), "/h.spice", "/n.spice", ["bias", "ota"])
+    lines = text.splitlines()
+    assert lines[1] == ".include /h.spice"
+    assert lines[2] == ".include /n.spice"
+    assert lines[3] == f".include {trim.ROOT}/analog/bias.sp"
+    assert lines[4] == f".include {trim.ROOT}/analog/ota.sp"
+    assert trim.fill(str(template), "/h.spice", "/n.spice").count(".include") == 2
+
+
+def test_fill_leaves_comment_placeholders_alone(tmp_path):
+    template = tmp_path / "deck.cir"
+    template.write_text("title\n* fills @NETLIST@ here\n.include @NETLIST@\n")
+    text = trim.fill(str(template), "/h.spice", "/n.spice", ["bias"])
+    assert text.count(f".include {trim.ROOT}/analog/bias.sp") == 1
+    assert "* fills /n.spice here" in text
