@@ -29,9 +29,10 @@ cdn inn 0 1p
 
 xdut vdd 0 inp inn vref ibias out cal_short cal_reset ota_hold t5 t4 t3 t2 t1 t0 slicer_analog
 
-* Logic inputs: 1 MHz clock with 10 ns edges through 1 kOhm into an estimated 5 fF pin; RST_N and EN
+* Logic inputs: 1 MHz clock with 10 ns edges through 1 kOhm into an estimated 5 fF pin, for
+* clock_pulses cycles (the including deck sets it; 0: without end); RST_N and EN
 * rise at the ramp's end (20 us); test mode off (TRIM_OVR and TRIM_IN low).
-vclk clk_s 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
+vclk clk_s 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u {clock_pulses})
 rclk clk_s clk 1k
 cclk clk 0 5f
 vrst rst_n 0 pwl(0 0 20u 0 20.01u {vdd})

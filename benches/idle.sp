@@ -4,6 +4,7 @@ idle: supply current after calibration, the logic's clock stopped by the logic i
 * resting at its trip). Each average of I(VDD), which includes the 200 nA reference, is over the last
 * 15 us of a 25 us step. idd_ua is the worst of the three.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param clock_pulses=0
 .include chain_fixture.inc
 vpat vpat 0 pwl(0 0 175u 0 176u 0.1m 200u 0.1m 201u -0.1m 230u -0.1m)
 .options method=gear

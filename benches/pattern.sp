@@ -4,6 +4,7 @@ pattern: the Manchester envelope pattern at a 2 mV step, sliced after calibratio
 * (benches/pattern_src.inc, made by benches/manchester.py). The deck writes V(OUT); the post script
 * benches/chips.py counts the chips over whose middle half OUT holds the right level: chips_right of 16.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param clock_pulses=0
 .include chain_fixture.inc
 .include pattern_src.inc
 .options method=gear
