@@ -69,10 +69,6 @@ def main():
         lines.append(f"XSN{k} TN T{k}B B{k} VSS {N} {SW}")
         lines.append(f"XIP{k} T{k}B T{k} VDD VDD {P} {SWP}")
         lines.append(f"XIN{k} T{k}B T{k} VSS VSS {N} {SW}")
-    lines.append("* wire-load estimate: the steering drains run along the array, about 100 um of metal 2 to")
-    lines.append("* each of TP and TN (0.1 fF/um with fringe)")
-    lines.append("Cw_tp TP VSS 10f")
-    lines.append("Cw_tn TN VSS 10f")
     lines.append(".ends trim_dac")
     print("\n".join(lines))
 

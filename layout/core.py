@@ -9,8 +9,9 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 import replica_bias  # noqa: E402
+import trim_dac  # noqa: E402
 
-CELLS = {"replica_bias": replica_bias}
+CELLS = {"replica_bias": replica_bias, "trim_dac": trim_dac}
 OUT = os.path.join(kit.ROOT, "build", "layout")
 
 

@@ -108,19 +108,20 @@ class Device:
     """One device drawn by the kit's generator, with its terminals found on the drawn metal.
 
     terminals: name -> (layer, (x0, y0, x1, y1)) in the device's own coordinates. MOSFETs: 'left'
-    and 'right' (source and drain strips, met1), 'gate_top' and 'gate_bottom' (met1), 'body'
+    and 'right' (source and drain strips, met1), 'gate_top' and 'gate_bottom' (met1; only the one
+    drawn when the generator is given topc 0 or botc 0), 'body'
     (the guard ring's met1 strip on its left side). Resistors: 'end_top' and 'end_bottom' of each
     leg ('leg0_top' ...), met1. MIM capacitors: 'top' (met4 over capm) and 'bottom' (met4 strip on
     the bottom plate).
     """
 
-    def __init__(self, name, kind, params, cell):
+    def __init__(self, name, kind, params, cell, terminals=None):
         self.name = name
         self.kind = kind
         self.params = params
         self.cell = cell
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
-        self.terminals = find_terminals(kind, cell, params)
+        self.terminals = terminals if terminals is not None else find_terminals(kind, cell, params)
 
     @property
     def width(self):
@@ -146,12 +147,18 @@ def find_terminals(kind, cell, params):
         strips = [b for b in metal if (b[3] - b[1]) > (b[2] - b[0])]
         gates = sorted((b for b in metal if (b[2] - b[0]) >= (b[3] - b[1])), key=lambda b: b[1])
         strips.sort(key=lambda b: b[0])
-        if len(strips) != 3 or len(gates) != 2:
-            raise LayoutError(f"{kind}: expected a body strip, two source/drain strips and two gate "
-                              f"strips on met1, found {len(strips)} and {len(gates)}")
+        if len(strips) != 3 or len(gates) not in (1, 2):
+            raise LayoutError(f"{kind}: expected a body strip, two source/drain strips and one or two "
+                              f"gate strips on met1, found {len(strips)} and {len(gates)}")
         body, left, right = strips
-        return {"body": (M1, body), "left": (M1, left), "right": (M1, right),
-                "gate_bottom": (M1, gates[0]), "gate_top": (M1, gates[1])}
+        terminals = {"body": (M1, body), "left": (M1, left), "right": (M1, right)}
+        if len(gates) == 2:
+            terminals.update({"gate_bottom": (M1, gates[0]), "gate_top": (M1, gates[1])})
+            return terminals
+        # one gate contact (topc 0 or botc 0): named by its side
+        side = "gate_top" if gates[0][1] > (left[1] + left[3]) / 2 else "gate_bottom"
+        terminals[side] = (M1, gates[0])
+        return terminals
     if kind.startswith("res"):
         ends = sorted(_boxes(cell, M1), key=lambda b: (b[0], b[1]))
         terminals = {}
@@ -207,6 +214,39 @@ def generate(devices, folder):
                 cells[0].remove(polygon)
         out[name] = Device(name, kind, params, cells[0])
     return out
+
+
+CLEAR = 0.35      # from a device's outline to the centre of a pad brought out past it
+
+
+def brought_out(device):
+    """A MOSFET drawn with one gate contact (topc 0 or botc 0) in a cell of its own, with its source
+    and drain strips run out on met1 across the guard ring's contactless side and sideways to pads
+    past the outline, and its gate strip run out across the opposite side. Used where the channel
+    is too short for a via on each strip (0.15 um leaves 0.1 um between their pads). The pads are
+    the new 'left', 'right' and gate terminals; 'body' stays."""
+    if "gate_bottom" in device.terminals and "gate_top" in device.terminals:
+        raise LayoutError(f"{device.name}: draw it with one gate contact (topc 0 or botc 0)")
+    gate = "gate_bottom" if "gate_bottom" in device.terminals else "gate_top"
+    toward = -1 if gate == "gate_bottom" else 1
+    cell = gdstk.Cell(device.name + "_out")
+    cell.add(gdstk.Reference(device.cell))
+    half = 0.15
+    y_gate = round((device.y0 - CLEAR) if toward < 0 else (device.y1 + CLEAR), 2)
+    y_pads = round((device.y1 + CLEAR) if toward < 0 else (device.y0 - CLEAR), 2)
+    terminals = {"body": device.terminals["body"]}
+
+    _, (gx0, gy0, gx1, gy1) = device.terminals[gate]
+    gx = round((gx0 + gx1) / 2, 2)
+    rect(cell, M1, gx0, gy1 if toward < 0 else gy0, gx1, y_gate)
+    terminals[gate] = (M1, rect(cell, M1, gx - half, y_gate - half, gx + half, y_gate + half))
+
+    for name, x_pad in (("left", round(device.x0 - CLEAR, 2)), ("right", round(device.x1 + CLEAR, 2))):
+        _, (sx0, sy0, sx1, sy1) = device.terminals[name]
+        rect(cell, M1, sx0, sy0 if toward < 0 else sy1, sx1, y_pads - toward * 0.1)
+        rect(cell, M1, x_pad, y_pads - 0.1, sx1 if name == "left" else sx0, y_pads + 0.1)
+        terminals[name] = (M1, rect(cell, M1, x_pad - half, y_pads - half, x_pad + half, y_pads + half))
+    return Device(cell.name, device.kind, device.params, cell, terminals)
 
 
 class Placed:
