@@ -238,11 +238,12 @@ def bit_slots(unit, bits):
     return {net: round(low + k * pitch, 2) for k, net in enumerate(bits)}
 
 
-def interleave(groups):
-    """A row of the groups {key: count} mirrored about its middle, each group spread along it."""
-    half = {key: count // 4 for key, count in groups.items()}
+def interleave(groups, centre):
+    """A row of the groups {key: count} mirrored about its middle: the groups in centre side by
+    side in the middle, the others spread along the rest."""
     if any(count % 4 for count in groups.values()):
         raise LayoutError(f"pfet groups {groups} do not split into two mirrored rows")
+    half = {key: count // 4 for key, count in groups.items() if key not in centre}
     total = sum(half.values())
     used = {key: 0 for key in half}
     sequence = []
@@ -250,6 +251,8 @@ def interleave(groups):
         key = max(half, key=lambda k: (half[k] * step / total - used[k], half[k]))
         used[key] += 1
         sequence.append(key)
+    for key in centre:
+        sequence += [key] * (groups[key] // 4)
     return sequence + sequence[::-1]
 
 
@@ -266,7 +269,7 @@ def draw(devices):
     groups = {}
     for name in members("punit"):
         groups.setdefault(NETLIST[name]["drain"], []).append(name)
-    sequence = interleave({net: len(names) for net, names in groups.items()})
+    sequence = interleave({net: len(names) for net, names in groups.items()}, ["TP", "TN"])
     rows = []
     for _ in range(2):
         row = []
@@ -275,7 +278,7 @@ def draw(devices):
         rows.append(row)
     rows[1].append((devices["td_nref"], mos("XNREF"), 2.0))
     reference = channel(cell, Row(rows[0], gap=1.4), Row(rows[1], gap=1.4), x=0.0, y=0.0,
-                        order=["VDD", "PDG", "DREF", "TP", "TN", "VBN", "VSS"])
+                        order=["VDD", "PDG", "TP", "DREF", "TN", "VBN", "VSS"])
 
     # STEERING: inverters above, steering pairs below
     top, bottom = [], []
@@ -284,7 +287,7 @@ def draw(devices):
         top.append((inverter_n, mos(f"XIN{k}"), 0.4))
         bottom.append((switch, mos(f"XSP{k}")))
         bottom.append((switch, mos(f"XSN{k}")))
-    order = ["VSS"] + bits + ["TP", "TN"] + [f"T{k}B" for k in range(bit_count)] + \
+    order = ["TP", "VSS", "TN"] + bits + [f"T{k}B" for k in range(bit_count)] + \
             [f"T{k}" for k in range(bit_count)] + ["VDD"]
     steering = channel(cell, Row(top, gap=1.0), Row(bottom, gap=0.6), x=0.0,
                        y=reference["y1"] + BLOCK_GAP, order=order)
@@ -319,7 +322,7 @@ def draw(devices):
     # LINES: met2 verticals right of every block, one a net
     ends = [array_x1, reference["x1"], steering["x1"]]
     ends += [s[0] + 1.0 for routed in (reference, steering) for s in routed["stubs"]]
-    line_nets = ["VSS", "VDD", "TP", "TN", "DREF"] + bits
+    line_nets = ["VSS", "VDD", "DREF"] + bits
     first = round(max(ends) + 1.5, 2)
     line_x = {net: round(first + i * LINE_PITCH, 2) for i, net in enumerate(line_nets)}
     taps = {net: [] for net in line_nets}
@@ -337,8 +340,7 @@ def draw(devices):
     wire(cell, M2, [(rail_x0, rail_y), (line_x["VSS"], rail_y)], LINE)
     taps["VSS"].append(rail_y)
 
-    for routed, nets in ((steering, ["VSS", "VDD", "TP", "TN"] + bits),
-                         (reference, ["VSS", "VDD", "TP", "TN", "DREF"])):
+    for routed, nets in ((steering, ["VSS", "VDD"] + bits), (reference, ["VSS", "VDD", "DREF"])):
         for net in nets:
             y = routed["tracks"][net]
             x_end = max(s[0] for s in routed["stubs"] if s[3] == net)
@@ -347,6 +349,18 @@ def draw(devices):
             taps[net].append(y)
     for net, ys in taps.items():
         wire(cell, M2, [(line_x[net], min(ys)), (line_x[net], max(ys))], LINE)
+
+    # TP and TN joined at the left end, where both channels' tracks start
+    for k, net in enumerate(["TP", "TN"]):
+        x = -1.5 - k * LINE_PITCH
+        ys = []
+        for routed in (steering, reference):
+            y = routed["tracks"][net]
+            x_start = min(s[0] for s in routed["stubs"] if s[3] == net)
+            wire(cell, M3, [(x, y), (x_start, y)], kit.TRACK)
+            via(cell, M2, M3, x, y)
+            ys.append(y)
+        wire(cell, M2, [(x, min(ys)), (x, max(ys))], LINE)
 
     # LABELS
     for net in PORTS:
