@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout
+.PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout layout-png
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 
@@ -18,6 +18,10 @@ all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 # come from Magic's sky130 generators (layout/kit.py); the script places and wires them.
 layout: $(VENV)/ok
 	$(PYTHON) layout/core.py
+
+# The drawn trim DAC as a small PNG for the docs, in the kit's layer colours.
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/trim_dac.gds -rd png=docs/layout_trim_dac.png
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)
