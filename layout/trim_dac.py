@@ -121,13 +121,13 @@ def assignment(rows, columns):
         raise LayoutError(f"unit counts {weights} are not binary weights 1, 2, 4 ... with a diode")
     if rows % 2 == 0 or columns % 2 == 0:
         raise LayoutError("the array needs an odd number of rows and columns (bit 0 at its centre)")
-    centre = (rows // 2, columns // 2)
+    middle = (rows // 2, columns // 2)
 
     def mirror(p):
         return (rows - 1 - p[0], columns - 1 - p[1])
 
     def sort_key(p):
-        dx, dy = p[1] - centre[1], p[0] - centre[0]
+        dx, dy = p[1] - middle[1], p[0] - middle[0]
         return (round(math.hypot(dx, dy), 6), round(math.atan2(dy, dx), 6))
 
     def pairs(colour):
@@ -135,18 +135,18 @@ def assignment(rows, columns):
         for r in range(rows):
             for c in range(columns):
                 p = (r, c)
-                upper = (r - centre[0], c - centre[1]) > (0, 0)
-                if p != centre and (r + c) % 2 == colour and upper:
+                upper = (r - middle[0], c - middle[1]) > (0, 0)
+                if p != middle and (r + c) % 2 == colour and upper:
                     out.append(p)
         return sorted(out, key=sort_key)
 
-    sink_pairs = pairs(sum(centre) % 2)
-    diode_pairs = pairs(1 - sum(centre) % 2)
+    sink_pairs = pairs(sum(middle) % 2)
+    diode_pairs = pairs(1 - sum(middle) % 2)
     needed = 2 ** (len(order) - 1) - 1
     if len(sink_pairs) < needed or len(diode_pairs) < (diodes + 1) // 2:
         raise LayoutError(f"a {rows} x {columns} array holds too few units")
     roles = {(r, c): "." for r in range(rows) for c in range(columns)}
-    roles[centre] = order[0]
+    roles[middle] = order[0]
     for i, p in enumerate(sink_pairs[:needed]):
         t = i + 1
         trailing = (t & -t).bit_length() - 1
