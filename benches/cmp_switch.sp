@@ -1,0 +1,138 @@
+cmp_switch: comparator switching on a slow differential ramp, hysteresis at its input
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* bias is not drawn: this deck includes its schematic itself (signoff supplies the listed cells)
+.include ../analog/bias.sp
+.include ../analog/comparator.sp
+.include ../analog/replica_bias.sp
+.include ../analog/trim_dac.sp
+
+.param vdmax = 50m
+.param thold = 50u
+.param tramp = 10m
+
+* SUPPLIES AND BIAS
+* the comparator on its own source, so that i(vddc) is its current alone
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vref vref 0 {vdd/2}
+iib vdd ibias 200n
+xb vdd 0 ibias vbn vbp bias
+xr vdd 0 vref vbn nctl pctl repo repo replica_bias
+xd vdd 0 vbn 0 0 0 0 0 t5 tp tn trim_dac
+vt5 t5 0 {vdd}
+cwn nctl 0 10f
+cwp pctl 0 10f
+
+* INPUT RAMP
+* -50 mV to +50 mV and back about VREF: the trim range (+-2.35 mV at the chain input times 19.7) with
+* margin. Source impedance 34 kOhm a side: the gain stage's closed-loop output impedance in RUN, flat
+* from 100 Hz to 10 kHz, is 25, 27 and 34 kOhm a side at ss_1v62_0c, tt and ff_1v98_70c; the largest
+* is taken, since it lets the comparator's kickback move its input most.
+vd d 0 pwl(0 {-vdmax} {thold} {-vdmax} {thold+tramp} {vdmax} {2*thold+tramp} {vdmax}
++ {2*thold+2*tramp} {-vdmax} {3*thold+2*tramp} {-vdmax})
+esp sp vref d 0 0.5
+esn sn vref d 0 -0.5
+rsp sp inp 34k
+rsn sn inn 34k
+cwip inp 0 10f
+cwin inn 0 10f
+
+xc vddc 0 inp inn out tp tn nctl pctl vref comparator
+cout out 0 5f
+
+* the ramp's times as nodes, so that the .control section reads them
+vtramp ptramp 0 {tramp}
+vthold pthold 0 {thold}
+
+.control
+set num_threads=1
+save v(d) v(out) v(xc.s2) v(xc.sch) i(vddc) v(vddc) v(ptramp) v(pthold)
+op
+let tstop = 3 * v(pthold) + 2 * v(ptramp)
+tran 0.2u $&tstop 0 2u
+let tr = v(ptramp)[0]
+let th = v(pthold)[0]
+let vdv = v(vddc)[0]
+let lo = 0.1 * vdv
+let hi = 0.9 * vdv
+let t_up_end = 2 * th + tr
+let t_dn_start = th + tr
+
+* SWING ON EACH RAMP
+meas tran s2_min_up min v(xc.s2) from=0 to=$&t_up_end
+meas tran s2_max_up max v(xc.s2) from=0 to=$&t_up_end
+meas tran sch_min_up min v(xc.sch) from=0 to=$&t_up_end
+meas tran sch_max_up max v(xc.sch) from=0 to=$&t_up_end
+meas tran out_min_up min v(out) from=0 to=$&t_up_end
+meas tran out_max_up max v(out) from=0 to=$&t_up_end
+meas tran s2_min_dn min v(xc.s2) from=$&t_dn_start
+meas tran s2_max_dn max v(xc.s2) from=$&t_dn_start
+meas tran sch_min_dn min v(xc.sch) from=$&t_dn_start
+meas tran sch_max_dn max v(xc.sch) from=$&t_dn_start
+meas tran out_min_dn min v(out) from=$&t_dn_start
+meas tran out_max_dn max v(out) from=$&t_dn_start
+let swing_up = (s2_min_up lt lo) * (s2_max_up gt hi) * (sch_min_up lt lo) * (sch_max_up gt hi) * (out_min_up lt lo) * (out_max_up gt hi)
+let swing_dn = (s2_min_dn lt lo) * (s2_max_dn gt hi) * (sch_min_dn lt lo) * (sch_max_dn gt hi) * (out_min_dn lt lo) * (out_max_dn gt hi)
+let s2_low_v = s2_min_up
+if s2_min_dn lt s2_low_v
+  let s2_low_v = s2_min_dn
+end
+let s2_high_v = s2_max_up
+if s2_max_dn gt s2_high_v
+  let s2_high_v = s2_max_dn
+end
+let sch_low_v = sch_min_up
+if sch_min_dn lt sch_low_v
+  let sch_low_v = sch_min_dn
+end
+let sch_high_v = sch_max_up
+if sch_max_dn gt sch_high_v
+  let sch_high_v = sch_max_dn
+end
+echo "s2_low_v = $&s2_low_v"
+echo "s2_high_v = $&s2_high_v"
+echo "sch_low_v = $&sch_low_v"
+echo "sch_high_v = $&sch_high_v"
+echo "swing_up_ok = $&swing_up"
+echo "swing_dn_ok = $&swing_dn"
+
+* CURRENT AT THE RAMP ENDS
+let t_top_a = th + tr + 0.6 * th
+let t_top_b = 2 * th + tr
+let t_bot_a = 2.6 * th + 2 * tr
+let t_bot_b = 3 * th + 2 * tr
+meas tran i_top avg i(vddc) from=$&t_top_a to=$&t_top_b
+meas tran i_bot avg i(vddc) from=$&t_bot_a to=$&t_bot_b
+let top_ua = -i_top * 1e6
+let bottom_ua = -i_bot * 1e6
+let rest_ua = top_ua
+if bottom_ua gt rest_ua
+  let rest_ua = bottom_ua
+end
+echo "top_ua = $&top_ua"
+echo "bottom_ua = $&bottom_ua"
+echo "rest_ua = $&rest_ua"
+let current_ok = rest_ua le 1.2
+
+* TRIPS
+* hyst_mv only when S2, SCH and OUT swing to within 10 % of both rails on both ramps and the current
+* at both ends is within budget, so that a comparator failing either leaves the row without a figure
+let h = 0.5 * vdv
+meas tran t_up when v(out)=$&h rise=1 from=$&th to=$&t_up_end
+meas tran t_dn when v(out)=$&h fall=1 from=$&t_dn_start
+meas tran vd_up find v(d) at=t_up
+meas tran vd_dn find v(d) at=t_dn
+let trip_up_mv = vd_up * 1e3
+let trip_dn_mv = vd_dn * 1e3
+let trip_mv = (trip_up_mv + trip_dn_mv) / 2
+echo "trip_up_mv = $&trip_up_mv"
+echo "trip_dn_mv = $&trip_dn_mv"
+echo "trip_mv = $&trip_mv"
+if swing_up * swing_dn * current_ok > 0
+  let hyst_mv = trip_up_mv - trip_dn_mv
+  echo "hyst_mv = $&hyst_mv"
+else
+  echo "switching_check: S2, SCH or OUT short of 10 % of a rail on a ramp, or rest_ua above 1.2 uA: no hyst_mv"
+end
+.endc
+.end
