@@ -8,7 +8,7 @@
 Xbias  VDD VSS IBIAS VBN VBP bias
 Xgain  VDD VSS INP INN OUTP OUTN VREF VBN VBP CAL_SHORT CAL_RESET OTA_HOLD gain_stage
 Xrep   VDD VSS VREF VBN NCTL PCTL REPO REPO replica_bias
-Xcmp   VDD VSS OUTP OUTN OUT TP TN NCTL PCTL VREF comparator
+Xcmp   VDD VSS OUTP OUTN OUT TP TN NCTL PCTL VREF TP TN comparator
 Xdac   VDD VSS VBN T0 T1 T2 T3 T4 T5 TP TN trim_dac
 * wire load estimate: the stage outputs run from the gain stage to the comparator, about 100 um of
 * metal 2 each (0.1 fF/um with fringe), plus the bias and control lines to the comparator core

@@ -6,9 +6,11 @@ cmp_switch: comparator switching on a slow differential ramp, hysteresis at its 
 .include ../analog/replica_bias.sp
 .include ../analog/trim_dac.sp
 
-.param vdmax = 50m
-.param thold = 50u
+* ramp: centre, half span, time of each ramp and of each hold (the first pass; the second sets its own)
+.param vcentre = 0
+.param vspan = 50m
 .param tramp = 10m
+.param thold = 200u
 
 * SUPPLIES AND BIAS
 * the comparator on its own source, so that i(vddc) is its current alone
@@ -20,16 +22,19 @@ xb vdd 0 ibias vbn vbp bias
 xr vdd 0 vref vbn nctl pctl repo repo replica_bias
 xd vdd 0 vbn 0 0 0 0 0 t5 tp tn trim_dac
 vt5 t5 0 {vdd}
+* wire-load estimates of the level above: NCTL, PCTL and the TP/TN run from the DAC
 cwn nctl 0 10f
 cwp pctl 0 10f
+cwtp tp 0 10f
+cwtn tn 0 10f
 
 * INPUT RAMP
-* -50 mV to +50 mV and back about VREF: the trim range (+-2.35 mV at the chain input times 19.7) with
-* margin. Source impedance 34 kOhm a side: the gain stage's closed-loop output impedance in RUN, flat
-* from 100 Hz to 10 kHz, is 25, 27 and 34 kOhm a side at ss_1v62_0c, tt and ff_1v98_70c; the largest
-* is taken, since it lets the comparator's kickback move its input most.
-vd d 0 pwl(0 {-vdmax} {thold} {-vdmax} {thold+tramp} {vdmax} {2*thold+tramp} {vdmax}
-+ {2*thold+2*tramp} {-vdmax} {3*thold+2*tramp} {-vdmax})
+* First pass: -50 mV to +50 mV and back about VREF, the trim range (+-2.35 mV at the chain input
+* times 19.7) with margin. Source impedance 34 kOhm a side: the gain stage's closed-loop output
+* impedance in RUN, flat from 100 Hz to 10 kHz, is 25, 27 and 34 kOhm a side at ss_1v62_0c, tt and
+* ff_1v98_70c; the largest is taken, since it lets the comparator's kickback move its input most.
+vd d 0 pwl(0 {vcentre-vspan} {thold} {vcentre-vspan} {thold+tramp} {vcentre+vspan}
++ {2*thold+tramp} {vcentre+vspan} {2*thold+2*tramp} {vcentre-vspan} {3*thold+2*tramp} {vcentre-vspan})
 esp sp vref d 0 0.5
 esn sn vref d 0 -0.5
 rsp sp inp 34k
@@ -37,7 +42,7 @@ rsn sn inn 34k
 cwip inp 0 10f
 cwin inn 0 10f
 
-xc vddc 0 inp inn out tp tn nctl pctl vref comparator
+xc vddc 0 inp inn out tp tn nctl pctl vref tp tn comparator
 cout out 0 5f
 
 * the ramp's times as nodes, so that the .control section reads them
@@ -49,12 +54,13 @@ set num_threads=1
 save v(d) v(out) v(xc.s2) v(xc.sch) i(vddc) v(vddc) v(ptramp) v(pthold)
 op
 let tstop = 3 * v(pthold) + 2 * v(ptramp)
-tran 0.2u $&tstop 0 2u
+tran 1u $&tstop 0 10u
 let tr = v(ptramp)[0]
 let th = v(pthold)[0]
 let vdv = v(vddc)[0]
 let lo = 0.1 * vdv
 let hi = 0.9 * vdv
+let h = 0.5 * vdv
 let t_up_end = 2 * th + tr
 let t_dn_start = th + tr
 
@@ -97,9 +103,9 @@ echo "swing_up_ok = $&swing_up"
 echo "swing_dn_ok = $&swing_dn"
 
 * CURRENT AT THE RAMP ENDS
-let t_top_a = th + tr + 0.6 * th
+let t_top_a = 1.5 * th + tr
 let t_top_b = 2 * th + tr
-let t_bot_a = 2.6 * th + 2 * tr
+let t_bot_a = 2.5 * th + 2 * tr
 let t_bot_b = 3 * th + 2 * tr
 meas tran i_top avg i(vddc) from=$&t_top_a to=$&t_top_b
 meas tran i_bot avg i(vddc) from=$&t_bot_a to=$&t_bot_b
@@ -112,12 +118,36 @@ end
 echo "top_ua = $&top_ua"
 echo "bottom_ua = $&bottom_ua"
 echo "rest_ua = $&rest_ua"
-let current_ok = rest_ua le 1.2
+let gate = swing_up * swing_dn * (rest_ua le 1.2)
+set gate_ok = $&gate
 
-* TRIPS
-* hyst_mv only when S2, SCH and OUT swing to within 10 % of both rails on both ramps and the current
-* at both ends is within budget, so that a comparator failing either leaves the row without a figure
-let h = 0.5 * vdv
+* COARSE TRIPS
+meas tran t_up when v(out)=$&h rise=1 from=$&th to=$&t_up_end
+meas tran t_dn when v(out)=$&h fall=1 from=$&t_dn_start
+meas tran vd_up find v(d) at=t_up
+meas tran vd_dn find v(d) at=t_dn
+let coarse_up_mv = vd_up * 1e3
+let coarse_dn_mv = vd_dn * 1e3
+let centre = (vd_up + vd_dn) / 2
+echo "coarse_up_mv = $&coarse_up_mv"
+echo "coarse_dn_mv = $&coarse_dn_mv"
+
+* FINE TRIPS
+* Second pass: +-1 mV about the coarse trips' mean at 0.02 mV/ms. The comparator's gain makes its
+* lag on a ramp fall only slowly with the rate (on the first pass's 10 mV/ms it is most of the
+* figure), so the hysteresis is taken here, where it no longer moves with the rate.
+alterparam vcentre = $&centre
+alterparam vspan = 1m
+alterparam tramp = 100m
+reset
+op
+let tstop = 3 * v(pthold) + 2 * v(ptramp)
+tran 1u $&tstop 0 50u
+let tr = v(ptramp)[0]
+let th = v(pthold)[0]
+let h = 0.5 * v(vddc)[0]
+let t_up_end = 2 * th + tr
+let t_dn_start = th + tr
 meas tran t_up when v(out)=$&h rise=1 from=$&th to=$&t_up_end
 meas tran t_dn when v(out)=$&h fall=1 from=$&t_dn_start
 meas tran vd_up find v(d) at=t_up
@@ -128,7 +158,11 @@ let trip_mv = (trip_up_mv + trip_dn_mv) / 2
 echo "trip_up_mv = $&trip_up_mv"
 echo "trip_dn_mv = $&trip_dn_mv"
 echo "trip_mv = $&trip_mv"
-if swing_up * swing_dn * current_ok > 0
+
+* hyst_mv only when S2, SCH and OUT swung to within 10 % of both rails on both full ramps and the
+* current at both ends was within budget, so that a comparator failing either leaves the row
+* without a figure
+if $gate_ok > 0
   let hyst_mv = trip_up_mv - trip_dn_mv
   echo "hyst_mv = $&hyst_mv"
 else

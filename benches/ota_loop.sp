@@ -51,7 +51,7 @@ vddk vddk 0 {vdd}
 iibk vddk ibk 200n
 xbk vddk 0 ibk vbnk vbpk bias
 xrk vddk 0 vref vbnk nctlk pctlk repok repok replica_bias
-xcmp vddk 0 outp outn cout tpk tnk nctlk pctlk vref comparator
+xcmp vddk 0 outp outn cout tpk tnk nctlk pctlk vref tpk tnk comparator
 xdk vddk 0 vbnk 0 0 0 0 0 vddk tpk tnk trim_dac
 ccout cout 0 5f
 cw_outp outp 0 10f

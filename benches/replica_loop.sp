@@ -21,7 +21,7 @@ xb vdd 0 ibias vbn vbp bias
 xr vddr 0 vref vbn nctl pctl repo ain replica_bias
 vinj ain repo dc 0 ac 1
 * the loads of NCTL and PCTL: the comparator and the DAC, as in slicer_analog
-xc vdd 0 vref vref out tp tn nctl pctl vref comparator
+xc vdd 0 vref vref out tp tn nctl pctl vref tp tn comparator
 xd vdd 0 vbn 0 0 0 0 0 t5 tp tn trim_dac
 vt5 t5 0 {vdd}
 cout out 0 5f

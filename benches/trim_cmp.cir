@@ -35,7 +35,7 @@ vref vref 0 {vdd/2}
 iibc vddc ibc 200n
 xbc vddc 0 ibc vbnc vbpc bias
 xrc vddc 0 vref vbnc nctlc pctlc repoc repoc replica_bias
-xcc vddc 0 cinp cinn cout tpc tnc nctlc pctlc vref comparator
+xcc vddc 0 cinp cinn cout tpc tnc nctlc pctlc vref tpc tnc comparator
 ccout cout 0 5f
 vfp tpc vref pwl(0 0.02 145u 0.02 145.01u -0.02)
 vfn tnc vref pwl(0 -0.02 145u -0.02 145.01u 0.02)
