@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate
+.PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate mismatch-corners
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated
 
@@ -56,6 +56,21 @@ test: all pytest rtl-test signoff
 demo: all
 	signoff sim signoff/slicer.toml pattern --corner tt
 	$(PYTHON) benches/plot_pattern.py build/signoff/slicer.sim.pattern/spec/pattern/tt $(BUILD)/demo/pattern.png
+
+# Calibration and pattern with the ten mismatch samples at the slow and fast corners and two fast
+# crossings (design review R16), outside CI; docs/mismatch-corners.md is made from the runs. A case
+# that fails still leaves its runs for the table, which lists every failing sample.
+MISMATCH := $(BUILD)/mismatch
+mismatch-corners: all
+	-signoff sim signoff/slicer.toml cal pattern --corner ss_1v62_0c --samples 10 -j 2 --out $(MISMATCH)/ss_1v62_0c
+	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --samples 10 -j 2 --out $(MISMATCH)/ff_1v98_70c
+	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --at vdd=1.62 --samples 10 -j 2 --out $(MISMATCH)/ff_1v62_70c
+	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --at temp=0 --samples 10 -j 2 --out $(MISMATCH)/ff_1v98_0c
+	$(PYTHON) benches/mismatch_corners.py docs/mismatch-corners.md \
+	  ss_1v62_0c $(MISMATCH)/ss_1v62_0c "--corner ss_1v62_0c" \
+	  ff_1v98_70c $(MISMATCH)/ff_1v98_70c "--corner ff_1v98_70c" \
+	  "ff 1.62 V 70 C" $(MISMATCH)/ff_1v62_70c "--corner ff_1v98_70c --at vdd=1.62" \
+	  "ff 1.98 V 0 C" $(MISMATCH)/ff_1v98_0c "--corner ff_1v98_70c --at temp=0"
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
 sizing: $(VENV)/ok

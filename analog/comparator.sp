@@ -47,7 +47,8 @@ XNCB SNB DCM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.5
 * tail: two pfet units on PCTL in series, about 100 nA
 XP2T1 SP2M PCTL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2T2 SP2 PCTL SP2M VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pair: pfet_01v8_lvt W=1 L=1 at 0.05 uA/um, gm/ID 16.8 (tt); |VGS| 0.53 V at ss 0 C leaves the tail 0.28 V
+* pair: pfet_01v8_lvt W=1 L=1 at 0.05 uA/um, gm/ID 16.8 (tt); |VGS| 0.53 V at ss 0 C leaves the
+* tail stack 0.28 V
 XP2A DA TP SP2 SP2 sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2B DB TN SP2 SP2 sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * diode loads and their copies: nfet_01v8 W=1 L=2 at 0.05 uA/um, gm/ID 22.7, gm/gds 155 (tt)
