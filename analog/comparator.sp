@@ -77,7 +77,7 @@ XN3B SCH S2 NM1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1
 XN3F NM1 SCH SHT VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT INVERTER
-* L=0.5 where the x1 inverter has 0.15: its off pfet leaked 23 nA at ff 70 C; a few ns into 5 fF
+* L=0.5 where the x1 inverter has 0.15: its off pfet leaked 23 nA at ff 70 C; OUT edges 36 ns at ss 0 C
 XP4 OUT SCH VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN4 OUT SCH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends comparator

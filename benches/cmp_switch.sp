@@ -6,7 +6,7 @@ cmp_switch: comparator switching on a slow differential ramp, hysteresis at its 
 .include ../analog/replica_bias.sp
 .include ../analog/trim_dac.sp
 
-* ramp: centre, half span, time of each ramp and of each hold (the first pass; the second sets its own)
+* ramp: centre, half span, time of each ramp and of each hold (the first pass; the later ones set theirs)
 .param vcentre = 0
 .param vspan = 50m
 .param tramp = 10m
@@ -148,12 +148,12 @@ let th = v(pthold)[0]
 let h = 0.5 * v(vddc)[0]
 let t_up_end = 2 * th + tr
 let t_dn_start = th + tr
-meas tran t_up when v(out)=$&h rise=1 from=$&th to=$&t_up_end
-meas tran t_dn when v(out)=$&h fall=1 from=$&t_dn_start
-meas tran vd_up find v(d) at=t_up
-meas tran vd_dn find v(d) at=t_dn
-let trip_up_mv = vd_up * 1e3
-let trip_dn_mv = vd_dn * 1e3
+meas tran t_fine_up when v(out)=$&h rise=1 from=$&th to=$&t_up_end
+meas tran t_fine_dn when v(out)=$&h fall=1 from=$&t_dn_start
+meas tran vd_fine_up find v(d) at=t_fine_up
+meas tran vd_fine_dn find v(d) at=t_fine_dn
+let trip_up_mv = vd_fine_up * 1e3
+let trip_dn_mv = vd_fine_dn * 1e3
 let trip_mv = (trip_up_mv + trip_dn_mv) / 2
 echo "trip_up_mv = $&trip_up_mv"
 echo "trip_dn_mv = $&trip_dn_mv"
@@ -168,5 +168,34 @@ if $gate_ok > 0
 else
   echo "switching_check: S2, SCH or OUT short of 10 % of a rail on a ramp, or rest_ua above 1.2 uA: no hyst_mv"
 end
+
+* RESOLUTION TIME
+* Third pass, information: steps of 100 ns from 1 LSB below the fine trips' mean to 1 LSB above and
+* back (1 LSB = 0.07 mV at the chain input times 19.7 = 1.38 mV); resolve_us is OUT's later delay.
+let centre = (vd_fine_up + vd_fine_dn) / 2
+alterparam vcentre = $&centre
+alterparam vspan = 1.38m
+alterparam tramp = 100n
+alterparam thold = 20u
+reset
+op
+let tstop = 3 * v(pthold) + 2 * v(ptramp)
+tran 2n $&tstop 0 0.2u
+let tr = v(ptramp)[0]
+let th = v(pthold)[0]
+let h = 0.5 * v(vddc)[0]
+let t_step_up = th + 0.5 * tr
+let t_step_dn = 2 * th + 1.5 * tr
+meas tran t_out_up when v(out)=$&h rise=1 from=$&th
+meas tran t_out_dn when v(out)=$&h fall=1 from=$&t_step_dn
+let resolve_up_us = (t_out_up - t_step_up) * 1e6
+let resolve_dn_us = (t_out_dn - t_step_dn) * 1e6
+let resolve_us = resolve_up_us
+if resolve_dn_us gt resolve_us
+  let resolve_us = resolve_dn_us
+end
+echo "resolve_up_us = $&resolve_up_us"
+echo "resolve_dn_us = $&resolve_dn_us"
+echo "resolve_us = $&resolve_us"
 .endc
 .end
