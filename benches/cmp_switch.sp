@@ -31,7 +31,8 @@ cwtn tn 0 10f
 * INPUT RAMP
 * First pass: -50 mV to +50 mV and back about VREF, the trim range (+-2.35 mV at the chain input
 * times 19.7) with margin. Source impedance 34 kOhm a side: the gain stage's closed-loop output
-* impedance in RUN, flat from 100 Hz to 10 kHz, is 25, 27 and 34 kOhm a side at ss_1v62_0c, tt and
+* impedance in RUN (scratch .ac of gain_stage with the detector, differential test current into
+* OUTP and OUTN) is flat from 100 Hz to 10 kHz at 25, 27 and 34 kOhm a side at ss_1v62_0c, tt and
 * ff_1v98_70c; the largest is taken, since it lets the comparator's kickback move its input most.
 vd d 0 pwl(0 {vcentre-vspan} {thold} {vcentre-vspan} {thold+tramp} {vcentre+vspan}
 + {2*thold+tramp} {vcentre+vspan} {2*thold+2*tramp} {vcentre-vspan} {3*thold+2*tramp} {vcentre-vspan})
