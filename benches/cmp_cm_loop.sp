@@ -15,6 +15,7 @@ xb vdd 0 ibias vbn vbp bias
 xr vdd 0 vref vbn nctl pctl repo repo replica_bias
 xd vdd 0 vbn 0 0 0 0 0 t5 tp tn trim_dac
 vt5 t5 0 {vdd}
+* wire-load estimates of the level above, as in cmp_switch
 cwn nctl 0 10f
 cwp pctl 0 10f
 cwtp tp 0 10f
