@@ -1,6 +1,7 @@
 """Draws the core's leaf cells (comparator, replica_bias, trim_dac) into build/layout/CELL.gds.
 Run: python3 layout/core.py [CELL ...]"""
 
+import importlib
 import os
 import sys
 
@@ -8,15 +9,13 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
-import replica_bias  # noqa: E402
-import trim_dac  # noqa: E402
 
-CELLS = {"replica_bias": replica_bias, "trim_dac": trim_dac}
+CELLS = ["replica_bias", "trim_dac"]
 OUT = os.path.join(kit.ROOT, "build", "layout")
 
 
 def build(name):
-    module = CELLS[name]
+    module = importlib.import_module(name)
     devices = kit.generate(module.DEVICES, os.path.join(OUT, "devices", name))
     top = module.draw(devices)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -27,7 +26,7 @@ def build(name):
 
 
 def main(argv):
-    names = argv[1:] or list(CELLS)
+    names = argv[1:] or CELLS
     for name in names:
         if name not in CELLS:
             print(f"core.py: error: no cell {name} (cells: {', '.join(CELLS)})", file=sys.stderr)
