@@ -142,6 +142,8 @@ def _boxes(cell, layer):
 
 
 def find_terminals(kind, cell, params):
+    if kind.startswith(("nfet", "pfet")) and int(params.get("nf", 1)) > 1:
+        return _finger_terminals(kind, cell, int(params["nf"]))
     if kind.startswith(("nfet", "pfet")):
         metal = _boxes(cell, M1)
         strips = [b for b in metal if (b[3] - b[1]) > (b[2] - b[0])]
@@ -173,6 +175,31 @@ def find_terminals(kind, cell, params):
             raise LayoutError(f"{kind}: expected two met4 shapes, found {len(plates)}")
         return {"top": (M4, plates[0]), "bottom": (M4, plates[1])}
     raise LayoutError(f"unknown device kind {kind}")
+
+
+def _finger_terminals(kind, cell, fingers):
+    """A MOSFET of several fingers: 'body', the source and drain strips 'sd0' ... from the left, and
+    each finger's gate strips 'gate_top0' ... and 'gate_bottom0' ... (those drawn)."""
+    metal = _boxes(cell, M1)
+    strips = sorted((b for b in metal if (b[3] - b[1]) > (b[2] - b[0])), key=lambda b: b[0])
+    gates = sorted((b for b in metal if (b[2] - b[0]) >= (b[3] - b[1])), key=lambda b: b[0])
+    if len(strips) != fingers + 2:
+        raise LayoutError(f"{kind}: expected a body strip and {fingers + 1} source/drain strips on met1 "
+                          f"for {fingers} fingers, found {len(strips)}")
+    terminals = {"body": (M1, strips[0])}
+    for k, strip in enumerate(strips[1:]):
+        terminals[f"sd{k}"] = (M1, strip)
+    middle = (strips[1][1] + strips[1][3]) / 2
+    top = [b for b in gates if b[1] > middle]
+    bottom = [b for b in gates if b[3] < middle]
+    for side, found in (("gate_top", top), ("gate_bottom", bottom)):
+        if found and len(found) != fingers:
+            raise LayoutError(f"{kind}: {len(found)} {side} strips for {fingers} fingers")
+        for k, box in enumerate(found):
+            terminals[f"{side}{k}"] = (M1, box)
+    if not top and not bottom:
+        raise LayoutError(f"{kind}: no gate strips on met1")
+    return terminals
 
 
 def generate(devices, folder):
@@ -246,6 +273,48 @@ def brought_out(device):
         rect(cell, M1, sx0, sy0 if toward < 0 else sy1, sx1, y_pads - toward * 0.1)
         rect(cell, M1, x_pad, y_pads - 0.1, sx1 if name == "left" else sx0, y_pads + 0.1)
         terminals[name] = (M1, rect(cell, M1, x_pad - half, y_pads - half, x_pad + half, y_pads + half))
+    return Device(cell.name, device.kind, device.params, cell, terminals)
+
+
+def strapped(device, toward=1):
+    """A MOSFET of several fingers in a cell of its own, its fingers joined: the gate strips on the
+    side toward the channel (toward 1: above, -1: below) by a met1 bar, the even source/drain strips
+    and the odd ones by two met2 bars on the far half of the strips, so that stubs from the strips'
+    middles toward the channel cross neither. Terminals as for one finger: 'left' (the even strips,
+    from sd0), 'right' (the odd strips, from sd1), 'gate_top' or 'gate_bottom' (a finger's strip
+    on the bar), 'body'."""
+    side = "gate_top" if toward > 0 else "gate_bottom"
+    strips = sorted((k for k in device.terminals if k.startswith("sd")), key=lambda k: int(k[2:]))
+    gates = [k for k in device.terminals if k.startswith(side)]
+    if len(strips) < 3 or not gates:
+        raise LayoutError(f"{device.name}: strapped() needs several fingers and gate strips on its {side[5:]}")
+    cell = gdstk.Cell(device.name + "_strap")
+    cell.add(gdstk.Reference(device.cell))
+    terminals = {"body": device.terminals["body"]}
+
+    boxes = [device.terminals[k][1] for k in gates]
+    bar = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+    rect(cell, M1, *bar)
+    # the gate's via goes on one finger's strip, clear of the source/drain strips' ends
+    terminals[side] = device.terminals[f"{side}{len(gates) // 2}"]
+
+    _, first = device.terminals["sd0"]
+    middle = (first[1] + first[3]) / 2
+    half = (first[3] - first[1]) / 2
+    if half < 1.3:
+        raise LayoutError(f"{device.name}: fingers {2 * half:.2f} um wide leave no room for two bars")
+    for parity, offset in ((1, 0.5), (0, 1.1)):
+        y = round(middle - toward * offset, 2)
+        xs = []
+        for k in strips[parity::2]:
+            _, box = device.terminals[k]
+            x = round((box[0] + box[2]) / 2, 2)
+            via(cell, M1, M2, x, y)
+            xs.append(x)
+        if len(xs) > 1:
+            wire(cell, M2, [(min(xs), y), (max(xs), y)], 0.2)
+    terminals["left"] = device.terminals["sd0"]
+    terminals["right"] = device.terminals["sd1"]
     return Device(cell.name, device.kind, device.params, cell, terminals)
 
 
