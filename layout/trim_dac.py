@@ -1,7 +1,7 @@
 """trim_dac: the 63 sinks and their 63-unit reference diode in one common-centroid array inside a
-ring of dummies, the steering pairs and inverters in a channel below it, the reference chain in a
-channel below that, and the blocks joined by met2 lines to their right. Every device, net and size
-comes from the netlist that analog/gen_trim_dac.py types out.
+ring of dummies, the steering pairs and inverters in a channel below it, the reference chain and the
+DREF start-up kick in a channel below that, and the blocks joined by met2 lines to their right. Every
+device, net and size comes from the netlist that analog/gen_trim_dac.py types out.
 Run: python3 layout/trim_dac.py prints the array's assignment map."""
 
 import contextlib
@@ -14,18 +14,22 @@ import sys
 import gdstk
 
 import kit
-from kit import M1, M2, M3, TAP, LayoutError, Placed, Row, brought_out, channel, label, rect, via, wire
+from kit import (M1, M2, M3, M4, TAP, LayoutError, Placed, Row, brought_out, channel, label, rect, strapped, via,
+                 wire)
 
 sys.path.insert(0, os.path.join(kit.ROOT, "analog"))
 import gen_trim_dac  # noqa: E402
 
-ACTIVE_ROWS = 9
-ACTIVE_COLUMNS = 15
+ACTIVE_ROWS = 13
+ACTIVE_COLUMNS = 11
 BLOCK_GAP = 3.0
 ROW_TRACK = 0.3       # met3 tracks over the array
 SLOT_PITCH_MIN = 0.65
 LINE = 0.3            # met2 lines joining the blocks
 LINE_PITCH = 0.8
+JOIN = 0.4            # met4 joining TP and TN across the channels
+REFERENCE_GAP = 1.4
+STEERING_GAP = 1.2    # pads brought out 0.5 um past two neighbours' outlines, 0.2 um between them
 
 GROUPS = {
     "unit": r"XU\d+_\d+|XND\d+",
@@ -34,9 +38,14 @@ GROUPS = {
     "switch": r"XS[PN]\d+",
     "inv_n": r"XIN\d+",
     "inv_p": r"XIP\d+",
+    "kick_p": r"XKP\d+",
+    "kick_sense": r"XKS",
+    "kick": r"XKK",
 }
 # the short devices get one gate contact, on the side that faces their channel
 GATE_SIDE = {"switch": {"botc": 0}, "inv_n": {"topc": 0}, "inv_p": {"topc": 0}}
+# XKS (W=12) in four fingers, so that it stands no taller than the pfet units beside it
+FINGERS = {"kick_sense": 4}
 
 
 # NETLIST
@@ -70,30 +79,46 @@ def members(group):
     return sorted(found, key=lambda n: [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", n)])
 
 
+def device_name(group, width, several):
+    """A group's device cell; a group of several widths (the steering switches) has one a width."""
+    return f"td_{group}_w{width:g}".replace(".", "p") if several else f"td_{group}"
+
+
 def device_table():
+    """({cell: (kind, params)} for kit.generate, {instance: cell})."""
     claimed = [name for group in GROUPS for name in members(group)]
     unclaimed = sorted(set(NETLIST) - set(claimed))
     if unclaimed or len(claimed) != len(set(claimed)):
         raise LayoutError(f"gen_trim_dac: instances with no place in the drawing: {unclaimed}")
-    devices = {}
+    devices, cells = {}, {}
     for group in GROUPS:
         names = members(group)
         if not names:
             raise LayoutError(f"gen_trim_dac: no instance of group {group}")
-        sizes = {(NETLIST[n]["model"], NETLIST[n]["w"], NETLIST[n]["l"]) for n in names}
-        if len(sizes) != 1:
-            raise LayoutError(f"gen_trim_dac: the {group} devices differ in model or size: {sorted(sizes)}")
-        model, w, l = sizes.pop()
+        models = {NETLIST[n]["model"] for n in names}
+        lengths = {NETLIST[n]["l"] for n in names}
+        widths = sorted({NETLIST[n]["w"] for n in names})
+        if len(models) != 1 or len(lengths) != 1 or (len(widths) > 1 and group != "switch"):
+            raise LayoutError(f"gen_trim_dac: the {group} devices differ in model or size")
+        model, length = models.pop(), lengths.pop()
         if not model.startswith("sky130_fd_pr__"):
             raise LayoutError(f"gen_trim_dac: {model} is not a kit device")
-        params = {"w": w, "l": l, "viagl": 100}
-        params.update(GATE_SIDE.get(group, {}))
-        devices[f"td_{group}"] = (model[len("sky130_fd_pr__"):], params)
-    return devices
+        fingers = FINGERS.get(group, 1)
+        for width in widths:
+            params = {"w": round(width / fingers, 4), "l": length, "viagl": 100}
+            if fingers > 1:
+                params["nf"] = fingers
+            params.update(GATE_SIDE.get(group, {}))
+            name = device_name(group, width, len(widths) > 1)
+            devices[name] = (model[len("sky130_fd_pr__"):], params)
+            for n in names:
+                if NETLIST[n]["w"] == width:
+                    cells[n] = name
+    return devices, cells
 
 
 NETLIST = read_netlist()
-DEVICES = device_table()
+DEVICES, CELL_OF = device_table()
 PORTS = ["VDD", "VSS", "VBN", "T0", "T1", "T2", "T3", "T4", "T5", "TP", "TN"]
 
 
@@ -104,13 +129,13 @@ def mos(name):
 
 # ARRAY ASSIGNMENT
 
-def assignment(rows, columns):
+def assignment(rows, columns, pitch=(1.0, 1.0)):
     """{(row, column): role} over the active grid, role 'B<k>' (a sink of bit k), 'D' (diode) or
     '.' (dummy). Checkerboard: the sinks on the centre's colour, the diode on the other. Every role
     but the diode's lone odd unit comes in pairs mirrored through the centre; pairs are taken
-    outwards from the centre (in unit pitches), and the bits share them by the trailing zeros of
-    the pair's index (the top bit every second pair, the next every fourth ...), so that each bit
-    spans every radius."""
+    outwards from the centre (distances in um for the unit pitch (x, y)), and the bits share them
+    by the trailing zeros of the pair's index (the top bit every second pair, the next every fourth
+    ...), so that each bit spans every radius."""
     weights = {}
     for name in members("unit"):
         net = NETLIST[name]["drain"]
@@ -127,7 +152,7 @@ def assignment(rows, columns):
         return (rows - 1 - p[0], columns - 1 - p[1])
 
     def sort_key(p):
-        dx, dy = p[1] - middle[1], p[0] - middle[0]
+        dx, dy = (p[1] - middle[1]) * pitch[0], (p[0] - middle[0]) * pitch[1]
         return (round(math.hypot(dx, dy), 6), round(math.atan2(dy, dx), 6))
 
     def pairs(colour):
@@ -189,6 +214,47 @@ def array_map(roles, rows, columns):
     return "\n".join(lines)
 
 
+# REFERENCE ROWS
+
+def spread(counts):
+    """The keys of counts {key: n} in a sequence of sum(n) places, each key's places spread as
+    evenly as the others allow."""
+    total = sum(counts.values())
+    used = {key: 0 for key in counts}
+    sequence = []
+    for step in range(1, total + 1):
+        key = max(counts, key=lambda k: (counts[k] * step / total - used[k], counts[k]))
+        used[key] += 1
+        sequence.append(key)
+    return sequence
+
+
+def reference_rows(groups, middle):
+    """Two rows of the groups {key: count}, each mirrored about its own middle. Every group is split
+    between the rows, half of a row's share on each side; the groups in middle stand next to the
+    row's middle, the others are spread along the rest, and a group's odd unit (one a row at most,
+    never one of middle's) takes the middle place itself."""
+    shares = [{}, {}]
+    odd_first = True
+    for key, count in groups.items():
+        big, small = (count + 1) // 2, count // 2
+        if big != small:
+            shares[0][key], shares[1][key] = (big, small) if odd_first else (small, big)
+            odd_first = not odd_first
+        else:
+            shares[0][key] = shares[1][key] = big
+    rows = []
+    for share in shares:
+        odd = [key for key, n in share.items() if n % 2]
+        if len(odd) > 1 or set(odd) & set(middle):
+            raise LayoutError(f"reference groups {groups} do not split into two mirrored rows")
+        half = {key: n // 2 for key, n in share.items() if n // 2}
+        sequence = spread({k: n for k, n in half.items() if k not in middle})
+        sequence += spread({k: half[k] for k in middle if k in half})
+        rows.append(sequence + odd + sequence[::-1])
+    return rows
+
+
 # DRAWING
 
 def centre(box):
@@ -225,77 +291,141 @@ def draw_unit(cell, placed, role, slots):
     return stacks
 
 
-def bit_slots(unit, bits):
-    """Each bit's track height over a unit, inside its drain strip and clear of the DREF track on
-    the top gate strip."""
+def bit_slots(unit, bits, roles):
+    """Each active row's bit track heights {row: {net: y}} over its units, inside their drain
+    strips. Of the len(bits) slots between the bottom gate strip and the DREF track on the top one,
+    a row's bits (the highest first) take those nearest the middle: a track beside either gate
+    strip couples to DREF along the whole row, and DREF then takes microseconds to recover after a
+    code change."""
     _, drain = unit.terminals["right"]
-    _, gate = unit.terminals["gate_top"]
+    _, top = unit.terminals["gate_top"]
+    _, bottom = unit.terminals["gate_bottom"]
     low = drain[1] + 0.16
-    high = (gate[1] + gate[3]) / 2 - 0.7
+    high = (top[1] + top[3]) / 2 - 0.7
     pitch = (high - low) / (len(bits) - 1)
     if pitch < SLOT_PITCH_MIN:
         raise LayoutError(f"unit W too small for {len(bits)} bit tracks over it ({pitch:.3f} um apart)")
-    return {net: round(low + k * pitch, 2) for k, net in enumerate(bits)}
+    middle = (top[1] + top[3] + bottom[1] + bottom[3]) / 4
+    heights = sorted((round(low + k * pitch, 2) for k in range(len(bits))), key=lambda y: abs(y - middle))
+    rows = {}
+    for (r, _), role in roles.items():
+        rows.setdefault(r, set())
+        if role.startswith("B"):
+            rows[r].add(role)
+    return {r: dict(zip(sorted(present, key=lambda net: -int(net[1:])), heights)) for r, present in rows.items()}
 
 
-def interleave(groups, centre):
-    """A row of the groups {key: count} mirrored about its middle: the groups in centre side by
-    side in the middle, the others spread along the rest."""
-    if any(count % 4 for count in groups.values()):
-        raise LayoutError(f"pfet groups {groups} do not split into two mirrored rows")
-    half = {key: count // 4 for key, count in groups.items() if key not in centre}
-    total = sum(half.values())
-    used = {key: 0 for key in half}
-    sequence = []
-    for step in range(1, total + 1):
-        key = max(half, key=lambda k: (half[k] * step / total - used[k], half[k]))
-        used[key] += 1
-        sequence.append(key)
-    for key in centre:
-        sequence += [key] * (groups[key] // 4)
-    return sequence + sequence[::-1]
+def track_span(routed, net):
+    xs = [s[0] for s in routed["stubs"] if s[3] == net]
+    return min(xs), max(xs)
 
 
-def draw(devices):
-    cell = gdstk.Cell("trim_dac")
-    unit = devices["td_unit"]
-    switch = brought_out(devices["td_switch"])
-    inverter_n = brought_out(devices["td_inv_n"])
-    inverter_p = brought_out(devices["td_inv_p"])
-    bit_count = len(members("inv_p"))
-    bits = [f"B{k}" for k in range(bit_count)]
-
-    # REFERENCE CHAIN: pfet units in two equal rows, mirrored groups; the VBN unit at the end
+def draw_reference(cell, devices, x, y):
+    """The pfet units in two mirrored rows, the returns TP and TN next to the rows' middle; at the
+    right ends the VBN unit and the start-up kick's nfets above, its pfet stack below."""
     groups = {}
     for name in members("punit"):
         groups.setdefault(NETLIST[name]["drain"], []).append(name)
-    sequence = interleave({net: len(names) for net, names in groups.items()}, ["TP", "TN"])
-    rows = []
-    for _ in range(2):
+    sequences = reference_rows({net: len(names) for net, names in groups.items()}, ["TP", "TN"])
+    matched = []
+    for sequence in sequences:
         row = []
         for net in sequence:
-            row.append((devices["td_punit"], mos(groups[net].pop(0))))
-        rows.append(row)
-    rows[1].append((devices["td_nref"], mos("XNREF"), 2.0))
-    reference = channel(cell, Row(rows[0], gap=1.4), Row(rows[1], gap=1.4), x=0.0, y=0.0,
-                        order=["VDD", "PDG", "TP", "DREF", "TN", "VBN", "VSS"])
+            name = groups[net].pop(0)
+            row.append((devices[CELL_OF[name]], mos(name)))
+        matched.append(row)
+    pitch = round(devices["td_punit"].width + REFERENCE_GAP, 3)
+    ends = ([(devices["td_nref"], mos("XNREF"), 2.0), (devices["td_kick"], mos("XKK")),
+             (devices["td_kick_sense"], mos("XKS"))],
+            [(devices[CELL_OF[name]], mos(name)) for name in members("kick_p")])
 
-    # STEERING: inverters above, steering pairs below
+    def rows(offset):
+        bottom = list(matched[1])
+        bottom[0] = bottom[0] + (offset,)
+        return Row(matched[0] + ends[0], gap=REFERENCE_GAP), Row(bottom + ends[1], gap=REFERENCE_GAP)
+
+    def evenly(routed):
+        xs = [item.x for item, _ in routed["placed"]]
+        top = xs[:len(matched[0])]
+        bottom = xs[len(matched[0]) + len(ends[0]):][:len(matched[1])]
+        return all(abs(b - a - pitch) < 0.003 for row in (top, bottom) for a, b in zip(row, row[1:]))
+
+    # The bottom row's stubs would meet the top row's if its units stood right below them, and a
+    # unit moved aside breaks the row's mirror. So the bottom row starts where none of its units
+    # has to move, as near as can be to half a pitch in (both rows' middles one above the other).
+    order = ["VDD", "PDG", "DREF", "VBN", "TP", "VSS", "TN", "KG", "KS1", "KS0"]
+    half = (len(matched[0]) - len(matched[1])) * pitch / 2
+    for step in range(int(pitch / 0.02)):
+        offset = round(half + (step + 1) // 2 * 0.02 * (1 if step % 2 else -1), 2)
+        if offset < 0:
+            continue
+        try:
+            trial = channel(gdstk.Cell("trial"), *rows(offset), x=x, y=y, order=order)
+        except LayoutError:
+            continue
+        if evenly(trial):
+            return channel(cell, *rows(offset), x=x, y=y, order=order)
+    raise LayoutError("no start found for the reference's bottom row with its units evenly spaced")
+
+
+def draw_steering(cell, devices, x, y):
+    """The inverters above, bit 5 to bit 0 from the left; the steering pairs below, mirrored about
+    their middle: the TP switches from bit 5 to bit 0, then the TN switches from bit 0 to bit 5."""
+    bit_count = len(members("inv_p"))
+    bits = [f"B{k}" for k in range(bit_count)]
     top, bottom = [], []
+    for k in reversed(range(bit_count)):
+        top.append((devices["inv_p"], mos(f"XIP{k}")))
+        top.append((devices["inv_n"], mos(f"XIN{k}"), 0.4))
+    for k in reversed(range(bit_count)):
+        bottom.append((devices[CELL_OF[f"XSP{k}"]], mos(f"XSP{k}")))
     for k in range(bit_count):
-        top.append((inverter_p, mos(f"XIP{k}")))
-        top.append((inverter_n, mos(f"XIN{k}"), 0.4))
-        bottom.append((switch, mos(f"XSP{k}")))
-        bottom.append((switch, mos(f"XSN{k}")))
-    order = ["TP", "VSS", "TN"] + bits + [f"T{k}B" for k in range(bit_count)] + \
+        bottom.append((devices[CELL_OF[f"XSN{k}"]], mos(f"XSN{k}")))
+    order = ["TP", "TN", "VSS"] + bits + [f"T{k}B" for k in range(bit_count)] + \
             [f"T{k}" for k in range(bit_count)] + ["VDD"]
-    steering = channel(cell, Row(top, gap=1.0), Row(bottom, gap=0.6), x=0.0,
-                       y=reference["y1"] + BLOCK_GAP, order=order)
+    return channel(cell, Row(top, gap=STEERING_GAP), Row(bottom, gap=STEERING_GAP), x=x, y=y, order=order)
+
+
+def draw(generated):
+    cell = gdstk.Cell("trim_dac")
+    unit = generated["td_unit"]
+    devices = dict(generated)
+    for name in generated:
+        if name.startswith("td_switch"):
+            devices[name] = brought_out(generated[name])
+    devices["inv_n"] = brought_out(generated["td_inv_n"])
+    devices["inv_p"] = brought_out(generated["td_inv_p"])
+    devices["td_kick_sense"] = strapped(generated["td_kick_sense"], toward=-1)
+    bit_count = len(members("inv_p"))
+    bits = [f"B{k}" for k in range(bit_count)]
+
+    # REFERENCE CHAIN AND START-UP KICK
+    reference = draw_reference(cell, devices, 0.0, 0.0)
+    ref_tp, ref_tn = track_span(reference, "TP"), track_span(reference, "TN")
+
+    # STEERING: drawn once aside to find the middle of its switches, then over the returns
+    trial = draw_steering(gdstk.Cell("trial"), devices, 0.0, 0.0)
+    trial_middle = (track_span(trial, "TP")[1] + track_span(trial, "TN")[0]) / 2
+    returns_middle = (min(ref_tp[0], ref_tn[0]) + max(ref_tp[1], ref_tn[1])) / 2
+    steering = draw_steering(cell, devices, round(returns_middle - trial_middle, 1),
+                             reference["y1"] + BLOCK_GAP)
+
+    # TP and TN: met4 from the reference's tracks up to the steering's, at the far ends of their overlap
+    for net, end in (("TP", 0), ("TN", 1)):
+        lo = max(track_span(reference, net)[0], track_span(steering, net)[0]) + 1.0
+        hi = min(track_span(reference, net)[1], track_span(steering, net)[1]) - 1.0
+        if hi < lo:
+            raise LayoutError(f"the reference's and the steering's {net} tracks do not overlap")
+        x = round((lo, hi)[end], 2)
+        ys = [reference["tracks"][net], steering["tracks"][net]]
+        for y in ys:
+            via(cell, M3, M4, x, y)
+        wire(cell, M4, [(x, ys[0]), (x, ys[1])], JOIN)
 
     # ARRAY: the active grid inside a ring of dummies, rings drawn over each other
     pitch_x, pitch_y, (ux, uy) = ring_pitch(unit)
-    roles = assignment(ACTIVE_ROWS, ACTIVE_COLUMNS)
-    slots = bit_slots(unit, bits)
+    roles = assignment(ACTIVE_ROWS, ACTIVE_COLUMNS, (pitch_x, pitch_y))
+    slots = bit_slots(unit, bits, roles)
     base_x = round(-unit.x0 - ux, 2)
     base_y = round(steering["y1"] + BLOCK_GAP - unit.y0 - uy, 2)
     stacks = {}
@@ -306,7 +436,7 @@ def draw(devices):
             x = base_x + (c + 1) * pitch_x
             y = base_y + (r + 1) * pitch_y
             placed = Placed(cell, unit, x, y)
-            for net, sx, sy in draw_unit(cell, placed, role, slots):
+            for net, sx, sy in draw_unit(cell, placed, role, slots.get(r, {})):
                 stacks.setdefault((r, net), []).append((sx, sy))
             if r == -1:
                 rail.append(placed)
@@ -343,30 +473,17 @@ def draw(devices):
     for routed, nets in ((steering, ["VSS", "VDD"] + bits), (reference, ["VSS", "VDD", "DREF"])):
         for net in nets:
             y = routed["tracks"][net]
-            x_end = max(s[0] for s in routed["stubs"] if s[3] == net)
+            x_end = track_span(routed, net)[1]
             wire(cell, M3, [(x_end, y), (line_x[net], y)], kit.TRACK)
             via(cell, M2, M3, line_x[net], y)
             taps[net].append(y)
     for net, ys in taps.items():
         wire(cell, M2, [(line_x[net], min(ys)), (line_x[net], max(ys))], LINE)
 
-    # TP and TN joined at the left end, where both channels' tracks start
-    for k, net in enumerate(["TP", "TN"]):
-        x = -1.5 - k * LINE_PITCH
-        ys = []
-        for routed in (steering, reference):
-            y = routed["tracks"][net]
-            x_start = min(s[0] for s in routed["stubs"] if s[3] == net)
-            wire(cell, M3, [(x, y), (x_start, y)], kit.TRACK)
-            via(cell, M2, M3, x, y)
-            ys.append(y)
-        wire(cell, M2, [(x, min(ys)), (x, max(ys))], LINE)
-
     # LABELS
     for net in PORTS:
         routed = reference if net == "VBN" else steering
-        x = min(s[0] for s in routed["stubs"] if s[3] == net)
-        label(cell, M3, net, x, routed["tracks"][net])
+        label(cell, M3, net, track_span(routed, net)[0], routed["tracks"][net])
     for net in ["DREF"] + bits:
         (r, _), points = min((key, points) for key, points in stacks.items() if key[1] == net)
         label(cell, M3, net, min(p[0] for p in points), points[0][1])
@@ -374,7 +491,10 @@ def draw(devices):
 
 
 def main():
-    roles = assignment(ACTIVE_ROWS, ACTIVE_COLUMNS)
+    devices = kit.generate({"td_unit": DEVICES["td_unit"]},
+                           os.path.join(kit.ROOT, "build", "layout", "devices", "trim_dac_map"))
+    pitch_x, pitch_y, _ = ring_pitch(devices["td_unit"])
+    roles = assignment(ACTIVE_ROWS, ACTIVE_COLUMNS, (pitch_x, pitch_y))
     print(array_map(roles, ACTIVE_ROWS, ACTIVE_COLUMNS))
     return 0
 
