@@ -16,7 +16,9 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
-box = view.box()
-height = int(SIZE * box.height() / box.width()) if box.width() > 0 else SIZE
+box = view.cellview(0).cell.dbbox()
+margin = 0.02 * max(box.width(), box.height())
+box = box.enlarged(margin, margin)
+height = int(SIZE * box.height() / box.width())
+view.zoom_box(box)
 view.save_image(png, SIZE, height)  # noqa: F821

@@ -1,8 +1,10 @@
-"""Short tests of the trim DAC's array assignment and netlist reading (layout/trim_dac.py)."""
+"""Short tests of the trim DAC's array assignment, reference rows and netlist reading
+(layout/trim_dac.py), and of the kit's finger strapping that XKS uses (layout/kit.py)."""
 
 import os
 import sys
 
+import gdstk
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
@@ -10,6 +12,7 @@ import kit  # noqa: E402
 import trim_dac  # noqa: E402
 
 ROWS, COLUMNS = trim_dac.ACTIVE_ROWS, trim_dac.ACTIVE_COLUMNS
+PITCH = (13.43, 5.57)     # the W=4 L=12 unit's ring pitch
 
 
 def centroid(roles, role):
@@ -19,7 +22,7 @@ def centroid(roles, role):
 
 
 def test_counts_and_bit_zero_at_the_centre():
-    roles = trim_dac.assignment(ROWS, COLUMNS)
+    roles = trim_dac.assignment(ROWS, COLUMNS, PITCH)
     assert roles[(ROWS // 2, COLUMNS // 2)] == "B0"
     for k in range(6):
         assert centroid(roles, f"B{k}")[1] == 2 ** k
@@ -28,7 +31,7 @@ def test_counts_and_bit_zero_at_the_centre():
 
 
 def test_every_bit_mirrored_through_the_centre():
-    roles = trim_dac.assignment(ROWS, COLUMNS)
+    roles = trim_dac.assignment(ROWS, COLUMNS, PITCH)
     for (r, c), role in roles.items():
         if role.startswith("B"):
             assert roles[(ROWS - 1 - r, COLUMNS - 1 - c)] == role
@@ -39,7 +42,7 @@ def test_every_bit_mirrored_through_the_centre():
 
 
 def test_checkerboard_of_sinks_and_diode():
-    roles = trim_dac.assignment(ROWS, COLUMNS)
+    roles = trim_dac.assignment(ROWS, COLUMNS, PITCH)
     colour = (ROWS // 2 + COLUMNS // 2) % 2
     for (r, c), role in roles.items():
         if role.startswith("B"):
@@ -48,20 +51,43 @@ def test_checkerboard_of_sinks_and_diode():
             assert (r + c) % 2 != colour
 
 
+def test_pairs_taken_by_distance_in_um():
+    # the unit is 2.4 times wider than tall: the nearest sink pair is two rows up and down, not
+    # the diagonal that is nearest in grid steps
+    middle = (ROWS // 2, COLUMNS // 2)
+    wide = trim_dac.assignment(ROWS, COLUMNS, PITCH)
+    assert wide[(middle[0] + 2, middle[1])] == "B5"
+    assert wide[(middle[0] + 1, middle[1] + 1)] == "B4"
+    square = trim_dac.assignment(ROWS, COLUMNS)
+    assert square[(middle[0] + 1, middle[1] + 1)] == "B5"
+    assert square[(middle[0] + 2, middle[1])] != "B5"
+
+
 def test_too_small_or_even_array_fails():
     with pytest.raises(kit.LayoutError):
-        trim_dac.assignment(7, 15)
+        trim_dac.assignment(11, 9)
     with pytest.raises(kit.LayoutError):
-        trim_dac.assignment(9, 14)
+        trim_dac.assignment(13, 10)
 
 
 def test_reference_rows_mirrored_with_the_returns_in_the_middle():
-    row = trim_dac.interleave({"PDG": 12, "DREF": 8, "TP": 4, "TN": 4}, ["TP", "TN"])
-    assert row == row[::-1] and len(row) == 14
-    assert row[5:9] == ["TP", "TN", "TN", "TP"]
-    assert row.count("PDG") == 6 and row.count("DREF") == 4
+    groups = {"PDG": 25, "DREF": 16, "TP": 8, "TN": 8}
+    first, second = trim_dac.reference_rows(groups, ["TP", "TN"])
+    assert (len(first), len(second)) == (29, 28)
+    for row in (first, second):
+        assert row == row[::-1]
+        assert row.count("DREF") == 8 and row.count("TP") == 4 and row.count("TN") == 4
+    assert first.count("PDG") == 13 and second.count("PDG") == 12
+    assert first[14] == "PDG"
+    assert sorted(first[10:14]) == ["TN", "TN", "TP", "TP"]
+    assert sorted(second[10:14]) == ["TN", "TN", "TP", "TP"]
+
+
+def test_reference_rows_that_cannot_be_mirrored_fail():
     with pytest.raises(kit.LayoutError):
-        trim_dac.interleave({"PDG": 12, "DREF": 6}, [])
+        trim_dac.reference_rows({"PDG": 25, "DREF": 15}, [])
+    with pytest.raises(kit.LayoutError):
+        trim_dac.reference_rows({"PDG": 24, "TP": 6}, ["TP"])
 
 
 def test_an_element_with_no_drawing_fails(monkeypatch):
@@ -80,3 +106,57 @@ def test_sizes_come_from_the_generator():
     unit = trim_dac.NETLIST["XU5_0"]
     assert kind == unit["model"].replace("sky130_fd_pr__", "")
     assert (params["w"], params["l"]) == (unit["w"], unit["l"])
+    for k in range(6):
+        for side in "PN":
+            name = f"XS{side}{k}"
+            _, params = trim_dac.DEVICES[trim_dac.CELL_OF[name]]
+            assert params["w"] == trim_dac.NETLIST[name]["w"]
+    assert trim_dac.NETLIST["XSP5"]["w"] == 8 * trim_dac.NETLIST["XSP0"]["w"]
+    _, params = trim_dac.DEVICES[trim_dac.CELL_OF["XKS"]]
+    assert params["w"] * params["nf"] == trim_dac.NETLIST["XKS"]["w"]
+    assert params["l"] == trim_dac.NETLIST["XKS"]["l"]
+
+
+def fingered(fingers, width):
+    """A cell with met1 shapes where the generator draws them for a MOSFET of several fingers:
+    the body strip, fingers + 1 source/drain strips, and gate strips above and below."""
+    cell = gdstk.Cell(f"fake_{fingers}_{width}")
+    half = width / 2
+    pitch = 3.29
+    x0 = -fingers * pitch / 2
+    cell.add(gdstk.rectangle((x0 - 0.8, -half - 0.7), (x0 - 0.57, half + 0.7), layer=68, datatype=20))
+    for k in range(fingers + 1):
+        x = x0 + k * pitch
+        cell.add(gdstk.rectangle((x - 0.115, -half), (x + 0.115, half), layer=68, datatype=20))
+    for k in range(fingers):
+        xa, xb = x0 + k * pitch + 0.165, x0 + (k + 1) * pitch - 0.165
+        cell.add(gdstk.rectangle((xa, half + 0.16), (xb, half + 0.39), layer=68, datatype=20))
+        cell.add(gdstk.rectangle((xa, -half - 0.39), (xb, -half - 0.16), layer=68, datatype=20))
+    return cell
+
+
+def test_finger_terminals_and_straps():
+    cell = fingered(4, 3.0)
+    device = kit.Device("fake", "nfet_01v8", {"w": 3.0, "l": 3.0, "nf": 4}, cell)
+    assert sorted(k for k in device.terminals if k.startswith("sd")) == ["sd0", "sd1", "sd2", "sd3", "sd4"]
+    assert device.terminals["sd0"][1][0] < device.terminals["sd4"][1][0]
+    strapped = kit.strapped(device, toward=-1)
+    assert set(strapped.terminals) == {"body", "left", "right", "gate_bottom"}
+    assert strapped.terminals["left"] == device.terminals["sd0"]
+    assert strapped.terminals["right"] == device.terminals["sd1"]
+    # the gate's via sits on a finger's strip, between two source/drain strips
+    gx0, _, gx1, _ = strapped.terminals["gate_bottom"][1]
+    for k in range(5):
+        sx0, _, sx1, _ = device.terminals[f"sd{k}"][1]
+        assert sx1 < gx0 or sx0 > gx1
+    # both bars above the strips' middles when the channel lies below
+    bars = [p for p in strapped.cell.polygons if (p.layer, p.datatype) == kit.M2]
+    assert bars and all(p.bounding_box()[0][1] > 0 for p in bars)
+
+
+def test_finger_strapping_refuses_what_it_cannot_join():
+    with pytest.raises(kit.LayoutError):
+        kit.Device("fake", "nfet_01v8", {"w": 3.0, "l": 3.0, "nf": 3}, fingered(4, 3.0))
+    narrow = kit.Device("fake", "nfet_01v8", {"w": 2.0, "l": 3.0, "nf": 4}, fingered(4, 2.0))
+    with pytest.raises(kit.LayoutError):
+        kit.strapped(narrow)
