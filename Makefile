@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout layout-png \
-        mismatch-corners
+        mismatch-corners crossings
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 
@@ -81,6 +81,23 @@ mismatch-corners: all
 	  ff_1v98_70c $(MISMATCH)/ff_1v98_70c "--corner ff_1v98_70c" \
 	  "ff 1.62 V 70 C" $(MISMATCH)/ff_1v62_70c "--corner ff_1v98_70c --at vdd=1.62" \
 	  "ff 1.98 V 0 C" $(MISMATCH)/ff_1v98_0c "--corner ff_1v98_70c --at temp=0"
+
+# Each block's shortest bench once at the five crossings of benches/crossings/corners.toml, on the
+# schematics, outside CI; cmp_switch with its row's ten samples. Then the envelope case (design review
+# R10) with the ten samples at tt. docs/crossings.md is made from the runs; a failing case still
+# leaves its runs, and the table lists it.
+CROSSINGS := $(BUILD)/crossings
+CROSS_CORNERS := ss_1v62_70c ff_1v62_70c ff_1v98_0c tt_rc_high tt_rc_low
+CROSS_SLICER := startup ota_loop cm_loop ac noise replica_loop trim cal pattern
+CROSS_CORE := cmp_switch cmp_cm_loop
+JOBS ?= 4
+crossings: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
+	rm -rf $(CROSSINGS)
+	-for b in $(CROSS_SLICER); do for c in $(CROSS_CORNERS); do echo "slicer $$b $$c 0"; done; done > $(BUILD)/crossings.jobs
+	-for b in $(CROSS_CORE); do for c in $(CROSS_CORNERS); do echo "core $$b $$c $$([ $$b = cmp_switch ] && echo 10 || echo 0)"; done; done >> $(BUILD)/crossings.jobs
+	-xargs -P $(JOBS) -L 1 sh -c 'signoff sim benches/crossings/$$0.toml $$1 --corner $$2 --schematic --samples $$3 -j 1 --out $(CROSSINGS)/runs/$$1/$$2 > /dev/null 2>&1' < $(BUILD)/crossings.jobs
+	-signoff sim signoff/slicer.toml cal cal_envelope --corner tt --schematic --samples 10 -j $(JOBS) --out $(CROSSINGS)/envelope
+	$(PYTHON) benches/crossings.py docs/crossings.md $(CROSSINGS)/runs $(CROSSINGS)/envelope
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
 sizing: $(VENV)/ok
