@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout layout-png \
-        mismatch-corners crossings
+        mismatch-corners crossings drift
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 
@@ -98,6 +98,14 @@ crossings: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 	-xargs -P $(JOBS) -L 1 sh -c 'signoff sim benches/crossings/$$0.toml $$1 --corner $$2 --schematic --samples $$3 -j 1 --out $(CROSSINGS)/runs/$$1/$$2 > /dev/null 2>&1' < $(BUILD)/crossings.jobs
 	-signoff sim signoff/slicer.toml cal cal_envelope --corner tt --schematic --samples 10 -j $(JOBS) --out $(CROSSINGS)/envelope
 	$(PYTHON) benches/crossings.py docs/crossings.md $(CROSSINGS)/runs $(CROSSINGS)/envelope
+
+# The calibrated state held 1 s with gmin 1e-15 (design review R7, R22) at tt and ff_1v98_70c, and
+# with the ten samples at tt, outside CI; docs/drift.md is made from the runs.
+DRIFT := $(BUILD)/drift
+drift: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
+	-signoff sim signoff/slicer.toml drift --corner tt,ff_1v98_70c --schematic --samples 0 -j $(JOBS) --out $(DRIFT)/nominal
+	-signoff sim signoff/slicer.toml drift --corner tt --schematic --samples 10 -j $(JOBS) --out $(DRIFT)/samples
+	$(PYTHON) benches/drift_table.py docs/drift.md $(DRIFT)/nominal $(DRIFT)/samples
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
 sizing: $(VENV)/ok
