@@ -10,7 +10,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
-CELLS = ["replica_bias", "trim_dac"]
+CELLS = ["comparator", "replica_bias", "trim_dac"]
 OUT = os.path.join(kit.ROOT, "build", "layout")
 
 

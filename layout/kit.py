@@ -37,6 +37,7 @@ CUTS = {
 }
 STACK = [LI, M1, M2, M3, M4]
 MIN_WIDTH = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.30, M4: 0.30}
+MIN_AREA = {M1: 0.083, M2: 0.0676, M3: 0.24}     # of a via pad between the stack's ends
 
 GRID = 0.005
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -69,12 +70,15 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
 
 
-def via(cell, lower, upper, x, y, columns=1, rows=1):
-    """Cuts from layer lower up to layer upper centred on (x, y), with pads on every layer between."""
-    x, y = round(x, 2), round(y, 2)
+def via(cell, lower, upper, x, y, columns=1, rows=1, exact=False):
+    """Cuts from layer lower up to layer upper centred on (x, y), with pads on every layer between;
+    a pad between the two ends is grown to its layer's minimum area. (x, y) is rounded to 0.01 um,
+    or with exact only to the manufacturing grid (for a cut centred on a strip 0.005 um off)."""
+    x, y = (snap(x), snap(y)) if exact else (round(x, 2), round(y, 2))
     i, j = STACK.index(lower), STACK.index(upper)
     if j <= i:
         raise LayoutError(f"via from {lower} up to {upper}")
+    pads = {}
     for bottom, top in zip(STACK[i:j], STACK[i + 1:j + 1]):
         cut, size, enc_low, enc_high = CUTS[(bottom, top)]
         pitch = size * 2
@@ -88,7 +92,13 @@ def via(cell, lower, upper, x, y, columns=1, rows=1):
         for layer, enc in ((bottom, enc_low), (top, enc_high)):
             half_w = max(width / 2 + enc, MIN_WIDTH[layer] / 2)
             half_h = max(height / 2 + enc, MIN_WIDTH[layer] / 2)
+            pads[layer] = (max(pads.get(layer, (0, 0))[0], half_w), max(pads.get(layer, (0, 0))[1], half_h))
             rect(cell, layer, x - half_w, y - half_h, x + half_w, y + half_h)
+    for layer in STACK[i + 1:j]:
+        half_w, half_h = pads[layer]
+        if 4 * half_w * half_h < MIN_AREA[layer]:
+            half = snap(MIN_AREA[layer] ** 0.5 / 2 + GRID)
+            rect(cell, layer, x - half, y - half, x + half, y + half)
 
 
 def wire(cell, layer, points, width=None):
