@@ -1,19 +1,23 @@
 """replica_bias: pfets in one row, nfets in another, the nets on met3 tracks between them, the
-Miller capacitor to the right."""
+Miller capacitor to the right. The replica of stage 1 (XPRT, XPRA, XNRA, XNRT) is drawn in the
+comparator's stage-1 fingers, unrotated like them."""
 
 import gdstk
 
+from comparator import STAGE1
 from kit import M3, M4, channel, label, rect, via, wire, Row, Placed
 
 DEVICES = {
     "rb_p_unit": ("pfet_01v8", {"w": 2, "l": 2, "viagl": 100}),
-    "rb_p_rep": ("pfet_01v8_lvt", {"w": 2, "l": 1, "viagl": 100}),
     "rb_p_amp": ("pfet_01v8_lvt", {"w": 1, "l": 1, "viagl": 100}),
     "rb_n_unit": ("nfet_01v8", {"w": 2, "l": 2, "viagl": 100}),
-    "rb_n_rep": ("nfet_01v8_lvt", {"w": 1, "l": 4, "viagl": 100}),
     "rb_n_mirror": ("nfet_01v8", {"w": 1, "l": 2, "viagl": 100}),
     "rb_cc": ("cap_mim_m3_1", {"w": 15.5, "l": 15.5}),
 }
+DEVICES.update({f"rb_{key}": value for key, value in STAGE1.items()})
+# fingers of each replica device: XPRT and XNRT carry a whole tail unit (W=2), the comparator's
+# nfet tail half of one
+FINGERS = {"XPRT": ("rb_p_tail", 2), "XPRA": ("rb_p_in", 2), "XNRA": ("rb_n_in", 2), "XNRT": ("rb_n_tail", 4)}
 PORTS = ["VDD", "VSS", "VREF", "VBN", "NCTL", "PCTL", "REPO", "AIN"]
 
 
@@ -21,25 +25,26 @@ def mos(source, gate, drain, body):
     return {"left": source, "gate": gate, "right": drain, "body": body}
 
 
+def fingers(devices, name, nets):
+    key, count = FINGERS[name]
+    return [(devices[key], nets)] * count
+
+
 def draw(devices):
     cell = gdstk.Cell("replica_bias")
     d = devices
-    top = Row([
-        (d["rb_p_unit"], mos("VDD", "PCTL", "PCTL", "VDD")),       # XPPC
-        (d["rb_p_unit"], mos("VDD", "PCTL", "RSP", "VDD")),        # XPRT
-        (d["rb_p_rep"], mos("RSP", "VREF", "REPO", "RSP")),        # XPRA
-        (d["rb_p_unit"], mos("VDD", "PCTL", "AT1", "VDD")),        # XPAT1
-        (d["rb_p_unit"], mos("AT1", "PCTL", "ATL", "VDD")),        # XPAT2
-        (d["rb_p_amp"], mos("ATL", "AIN", "AD", "ATL")),           # XPA1
-        (d["rb_p_amp"], mos("ATL", "VREF", "NCTL", "ATL")),        # XPA2
-    ], gap=1.4)
-    bottom = Row([
-        (d["rb_n_unit"], mos("VSS", "VBN", "PCTL", "VSS")),        # XNPC
-        (d["rb_n_unit"], mos("VSS", "NCTL", "RSN", "VSS")),        # XNRT
-        (d["rb_n_rep"], mos("RSN", "VREF", "REPO", "VSS")),        # XNRA
-        (d["rb_n_mirror"], mos("VSS", "AD", "AD", "VSS")),         # XNA1
-        (d["rb_n_mirror"], mos("VSS", "AD", "NCTL", "VSS")),       # XNA2
-    ], gap=1.0)
+    top = Row([(d["rb_p_unit"], mos("VDD", "PCTL", "PCTL", "VDD"))]                # XPPC
+              + fingers(d, "XPRT", mos("VDD", "PCTL", "RSP", "VDD"))
+              + fingers(d, "XPRA", mos("RSP", "VREF", "REPO", "RSP"))
+              + [(d["rb_p_unit"], mos("VDD", "PCTL", "AT1", "VDD")),               # XPAT1
+                 (d["rb_p_unit"], mos("AT1", "PCTL", "ATL", "VDD")),               # XPAT2
+                 (d["rb_p_amp"], mos("ATL", "AIN", "AD", "ATL")),                  # XPA1
+                 (d["rb_p_amp"], mos("ATL", "VREF", "NCTL", "ATL"))], gap=1.4)     # XPA2
+    bottom = Row([(d["rb_n_unit"], mos("VSS", "VBN", "PCTL", "VSS"))]              # XNPC
+                 + fingers(d, "XNRT", mos("VSS", "NCTL", "RSN", "VSS"))
+                 + fingers(d, "XNRA", mos("RSN", "VREF", "REPO", "VSS"))
+                 + [(d["rb_n_mirror"], mos("VSS", "AD", "AD", "VSS")),             # XNA1
+                    (d["rb_n_mirror"], mos("VSS", "AD", "NCTL", "VSS"))], gap=1.0)  # XNA2
     routed = channel(cell, top, bottom, order=["VSS", "VBN", "RSN", "REPO", "NCTL", "AD", "PCTL", "VREF",
                                                 "AIN", "ATL", "AT1", "RSP", "VDD"])
     tracks = routed["tracks"]
