@@ -10,24 +10,25 @@ from kit import LI, M1, M2, M3, M4, LayoutError, Device, Placed, Row, brought_ou
     via, wire
 
 # Stage-1 fingers: each stage-1 device is two of these in parallel (ABBA with dummies), and the
-# replica repeats them.
+# replica repeats them. Every pfet unit on PCTL (W=2 L=2) is two p_tail fingers, here and in the
+# replica's PCTL diode: in the kit's models two W=1 fingers carry 1.7 times the current of one W=2
+# device at the same gate voltage, so a mirror keeps its ratio only if all its devices are drawn alike.
 STAGE1 = {
-    "p_tail": ("pfet_01v8", {"w": 1, "l": 2, "viagl": 100}),
-    "p_in": ("pfet_01v8_lvt", {"w": 1, "l": 1, "viagl": 100}),
-    "n_in": ("nfet_01v8_lvt", {"w": 0.5, "l": 4, "viagl": 100}),
-    "n_tail": ("nfet_01v8", {"w": 0.5, "l": 2, "viagl": 100}),
+    "p_tail": ("pfet_01v8", {"w": 1, "l": 2, "viagl": 100, "topc": 0}),
+    "p_in": ("pfet_01v8_lvt", {"w": 1, "l": 1, "viagl": 100, "topc": 0}),
+    "n_in": ("nfet_01v8_lvt", {"w": 0.5, "l": 4, "viagl": 100, "botc": 0}),
+    "n_tail": ("nfet_01v8", {"w": 0.5, "l": 2, "viagl": 100, "botc": 0}),
 }
 LEG_LENGTH = 56       # 10 legs a resistor, 560 um
 LEGS = 10
 
 DEVICES = {f"cmp_{key}": value for key, value in STAGE1.items()}
 DEVICES.update({
-    "cmp_p_unit": ("pfet_01v8", {"w": 2, "l": 2, "viagl": 100}),
-    "cmp_p2_in": ("pfet_01v8_lvt", {"w": 0.5, "l": 1, "viagl": 100}),
-    "cmp_n_mirror": ("nfet_01v8", {"w": 1, "l": 2, "viagl": 100}),
-    "cmp_n_unit": ("nfet_01v8", {"w": 2, "l": 2, "viagl": 100}),
-    "cmp_p3": ("pfet_01v8_lvt", {"w": 0.42, "l": 1, "viagl": 100}),
-    "cmp_n3": ("nfet_01v8_lvt", {"w": 0.42, "l": 1, "viagl": 100}),
+    "cmp_p2_in": ("pfet_01v8_lvt", {"w": 0.5, "l": 1, "viagl": 100, "topc": 0}),
+    "cmp_n_mirror": ("nfet_01v8", {"w": 1, "l": 2, "viagl": 100, "botc": 0}),
+    "cmp_n_unit": ("nfet_01v8", {"w": 2, "l": 2, "viagl": 100, "botc": 0}),
+    "cmp_p3": ("pfet_01v8_lvt", {"w": 0.42, "l": 1, "viagl": 100, "topc": 0}),
+    "cmp_n3": ("nfet_01v8_lvt", {"w": 0.42, "l": 1, "viagl": 100, "botc": 0}),
     "cmp_p4": ("pfet_01v8", {"w": 0.84, "l": 0.5, "viagl": 100, "topc": 0}),
     "cmp_n4": ("nfet_01v8", {"w": 0.42, "l": 0.5, "viagl": 100, "botc": 0}),
     "cmp_rd": ("res_high_po_0p35", {"l": LEG_LENGTH, "nx": 2 * LEGS + 2}),
@@ -120,6 +121,11 @@ def block(name, devices, top, bottom, order, gaps=(1.4, 0.6), pitches=None, offs
             first -= 1
         offsets[row][first] = offsets[row].get(first, 0.0) + shift
     raise LayoutError(f"{name}: no placement keeps the matched groups on their pitch")
+
+
+def unit(nets):
+    """A pfet unit on PCTL: two tail fingers side by side."""
+    return [Slot("cmp_p_tail", nets), Slot("cmp_p_tail", nets)]
 
 
 def group(pattern, members, key, name, rail):
@@ -246,28 +252,27 @@ def draw(devices):
         first = (tail_pitch - tail.width) / 2
         offsets.append({0: first, 6: first + (in_pitch - inp.width) / 2})
     stage1 = block("comparator_stage1", d, tails_p + inputs_p, tails_n + inputs_n,
-                   order=["VSS", "NCTL", "SNA", "SNB", "INP", "INN", "TN", "TP", "SPA", "SPB", "PCTL", "VDD"],
+                   order=["VSS", "NCTL", "SNA", "SNB", "INP", "INN", "TN", "PCTL", "TP", "SPA", "SPB", "VDD"],
                    gaps=(0.0, 0.0), pitches=pitches, offsets=tuple(offsets))
 
-    # STAGE 2: the pair ABBA with dummies; the loads and their copies interdigitated (D A M B),
-    # so that the two mirrors see the same gradient
+    # STAGE 2: the pfet mirror over the loads at the left, beside the Schmitt's inputs above; the
+    # pair at the right, over stage 1's inputs. The pair is ABBA with dummies; the loads and their
+    # copies are interdigitated (D A M B), so that the two mirrors see the same gradient.
     pair = group("xABBAx", {"A": mos("SP2", "TP", "DA", "SP2"), "B": mos("SP2", "TN", "DB", "SP2")},
                  "cmp_p2_in", "pair", "VDD")
     loads = group("xDAMBx", {"D": mos("VSS", "DA", "S2", "VSS"), "A": mos("VSS", "DA", "DA", "VSS"),
                              "M": mos("VSS", "DB", "DM", "VSS"), "B": mos("VSS", "DB", "DB", "VSS")},
                   "cmp_n_mirror", "loads", "VSS")
-    top = [Slot("cmp_p_unit", mos("VDD", "PCTL", "SP2M", "VDD")),
-           Slot("cmp_p_unit", mos("SP2M", "PCTL", "SP2", "VDD"))] + pair + \
-          [Slot("cmp_p_tail", mos("VDD", "DM", "DM", "VDD")), Slot("cmp_p_tail", mos("VDD", "DM", "S2", "VDD"))]
+    top = [Slot("cmp_p_tail", mos("VDD", "DM", "S2", "VDD")), Slot("cmp_p_tail", mos("VDD", "DM", "DM", "VDD"))] + \
+        unit(mos("VDD", "PCTL", "SP2M", "VDD")) + unit(mos("SP2M", "PCTL", "SP2", "VDD")) + pair
     stage2 = block("comparator_stage2", d, top, loads,
-                   order=["VSS", "DA", "DB", "S2", "DM", "TP", "TN", "SP2", "SP2M", "PCTL", "VDD"],
-                   pitches={"pair": d["cmp_p2_in"].width + 1.4, "loads": d["cmp_n_mirror"].width + 0.6},
-                   offsets=({}, {0: 8.0}))
+                   order=["VSS", "DA", "DB", "DM", "SP2M", "SP2", "TN", "PCTL", "TP", "VDD", "S2"],
+                   pitches={"pair": d["cmp_p2_in"].width + 1.4, "loads": d["cmp_n_mirror"].width + 0.6})
 
     # CM LOOP: sense pair inside its reference pair, dummies at both ends
     sense = group("xRABRx", {"R": mos("CMT", "VREF", "DCM", "CMT"), "A": mos("CMT", "CMSP", "VSS", "CMT"),
                              "B": mos("CMT", "CMSN", "VSS", "CMT")}, "cmp_p_in", "sense", "VDD")
-    top = [Slot("cmp_p_unit", mos("VDD", "PCTL", "CMT", "VDD"))] + sense
+    top = unit(mos("VDD", "PCTL", "CMT", "VDD")) + sense
     bottom = [Slot("cmp_n_mirror", mos("VSS", "DCM", "SNA", "VSS")),
               Slot("cmp_n_mirror", mos("VSS", "DCM", "DCM", "VSS")),
               Slot("cmp_n_mirror", mos("VSS", "DCM", "SNB", "VSS"))]
@@ -275,21 +280,20 @@ def draw(devices):
                     order=["SNA", "SNB", "VSS", "DCM", "CMT", "VREF", "CMSP", "CMSN", "PCTL", "VDD"],
                     pitches={"sense": d["cmp_p_in"].width + 1.4}, offsets=({}, {0: 5.0}))
 
-    # STAGE 3 AND OUTPUT
-    top = [Slot("cmp_p_unit", mos("VDD", "PCTL", "SH1", "VDD")),
-           Slot("cmp_p_unit", mos("SH1", "PCTL", "SHT", "VDD")),
-           Slot("cmp_p3", mos("SHT", "S2", "PM1", "VDD")),
+    # STAGE 3 AND OUTPUT: the Schmitt's S2 inputs at the left, over stage 2's mirror output
+    top = [Slot("cmp_p3", mos("SHT", "S2", "PM1", "VDD")),
            Slot("cmp_p3", mos("PM1", "S2", "SCH", "VDD")),
            Slot("cmp_p3", mos("SHB", "SCH", "PM1", "VDD")),
-           Slot("cmp_p4", mos("VDD", "SCH", "OUT", "VDD"))]
-    bottom = [Slot("cmp_n_unit", mos("VSS", "NCTL", "SF1", "VSS")),
-              Slot("cmp_n_unit", mos("SF1", "NCTL", "SHB", "VSS")),
-              Slot("cmp_n3", mos("SHB", "S2", "NM1", "VSS")),
+           Slot("cmp_p4", mos("VDD", "SCH", "OUT", "VDD"))] + \
+        unit(mos("SH1", "PCTL", "SHT", "VDD")) + unit(mos("VDD", "PCTL", "SH1", "VDD"))
+    bottom = [Slot("cmp_n3", mos("SHB", "S2", "NM1", "VSS")),
               Slot("cmp_n3", mos("NM1", "S2", "SCH", "VSS")),
               Slot("cmp_n3", mos("SHT", "SCH", "NM1", "VSS")),
-              Slot("cmp_n4", mos("VSS", "SCH", "OUT", "VSS"))]
+              Slot("cmp_n4", mos("VSS", "SCH", "OUT", "VSS")),
+              Slot("cmp_n_unit", mos("SF1", "NCTL", "SHB", "VSS")),
+              Slot("cmp_n_unit", mos("VSS", "NCTL", "SF1", "VSS"))]
     stage3 = block("comparator_stage3", d, top, bottom,
-                   order=["VSS", "NCTL", "SF1", "NM1", "SHB", "S2", "SCH", "OUT", "SHT", "PM1", "SH1", "PCTL",
+                   order=["S2", "VSS", "NCTL", "SF1", "NM1", "SHB", "SCH", "OUT", "SHT", "PM1", "SH1", "PCTL",
                           "VDD"], gaps=(1.4, 1.0))
 
     rd = resistor_block(d["cmp_rd"], {"A": ("SNA", "SNB"), "B": ("SPA", "SPB")})
@@ -343,13 +347,19 @@ def assemble(d, rd, stage1, stage2, cm_loop, stage3):
     # takes each of those blocks' tracks by a via, the tracks run on to the line where needed.
     taken = []
 
-    def free_x(lo, hi, start=None, step=LINE_PITCH):
-        x = round(start if start is not None else lo, 2)
-        while x <= hi:
-            if all(abs(x - t) >= LINE_PITCH - 1e-6 for t in taken):
-                return x
-            x = round(x + step, 2)
+    def free_x(prefer, lo, hi):
+        """The free place for a line nearest prefer, between lo and hi."""
+        for k in range(int((hi - lo) / 0.05) + 1):
+            for x in (prefer + k * 0.05, prefer - k * 0.05):
+                x = round(x, 2)
+                if lo <= x <= hi and all(abs(x - t) >= LINE_PITCH - 1e-6 for t in taken):
+                    return x
         raise LayoutError(f"no room for a met4 line between x = {lo} and {hi}")
+
+    def overlap(net, *blocks):
+        lo = max(span(b, net)[0] for b in blocks)
+        hi = min(span(b, net)[1] for b in blocks)
+        return (lo + hi) / 2
 
     def line(net, x, blocks, y_from=None, to_top=False):
         taken.append(x)
@@ -374,20 +384,15 @@ def assemble(d, rd, stage1, stage2, cm_loop, stage3):
     line("VSS", vss_x, [stage1, stage2, stage3], y_from=round((box[1] + box[3]) / 2, 2), to_top=True)
 
     left_hi = stage3["x1"]
-    right_lo = origins[id(cm_loop)][0]
-    s3_lo = span(stage3, "PCTL")[0]
-    pctl_x = line("PCTL", free_x(s3_lo, left_hi), [stage1, stage2, stage3], to_top=True)
-    nctl_x = line("NCTL", free_x(s3_lo, left_hi), [stage1, stage3], to_top=True)
-    vdd_x = line("VDD", free_x(s3_lo, left_hi), [stage1, stage2, stage3], to_top=True)
-    s2_lo = max(span(stage2, "S2")[0], span(stage3, "S2")[0])
-    line("S2", free_x(s2_lo - 3.0, left_hi, start=s2_lo), [stage2, stage3])
-    cm_lo = right_lo + 0.5
-    line("PCTL", free_x(cm_lo, width), [stage1, stage2, cm_loop])
-    line("VDD", free_x(cm_lo, width), [stage1, stage2, cm_loop])
-    line("VSS", free_x(cm_lo, width), [stage1, stage2, cm_loop])
+    right_lo = origins[id(cm_loop)][0] + 0.5
+    line("S2", free_x(overlap("S2", stage2, stage3), 0.0, left_hi), [stage2, stage3])
     for net in ("TP", "TN"):
-        lo = max(span(stage1, net)[0], span(stage2, net)[0])
-        line(net, free_x(lo, width), [stage1, stage2])
+        line(net, free_x(overlap(net, stage1, stage2), 0.0, width), [stage1, stage2])
+    pctl_x = line("PCTL", free_x(overlap("PCTL", stage3), 0.0, left_hi), [stage1, stage2, stage3], to_top=True)
+    nctl_x = line("NCTL", free_x(overlap("NCTL", stage3), 0.0, left_hi), [stage1, stage3], to_top=True)
+    vdd_x = line("VDD", free_x(overlap("VDD", stage3), 0.0, left_hi), [stage1, stage2, stage3], to_top=True)
+    for net in ("PCTL", "VDD", "VSS"):
+        line(net, free_x(overlap(net, cm_loop), right_lo, width), [stage1, stage2, cm_loop])
 
     # PORTS
     x_left = min(0.0, rx0) - EDGE
@@ -405,7 +410,7 @@ def assemble(d, rd, stage1, stage2, cm_loop, stage3):
     label(cell, M3, "OUT", x_left + 0.2, y)
 
     # VREF: along the top edge on met3, then down a met4 line to the CM loop's track
-    vref_x = free_x(span(cm_loop, "VREF")[0], width)
+    vref_x = free_x(overlap("VREF", cm_loop), right_lo, width)
     y_vref = round(y_top - 0.5, 2)
     wire(cell, M3, [(x_left, y_vref), (vref_x, y_vref)], kit.TRACK)
     via(cell, M3, M4, vref_x, y_vref)

@@ -8,7 +8,6 @@ from comparator import STAGE1
 from kit import M3, M4, channel, label, rect, via, wire, Row, Placed
 
 DEVICES = {
-    "rb_p_unit": ("pfet_01v8", {"w": 2, "l": 2, "viagl": 100}),
     "rb_p_amp": ("pfet_01v8_lvt", {"w": 1, "l": 1, "viagl": 100}),
     "rb_n_unit": ("nfet_01v8", {"w": 2, "l": 2, "viagl": 100}),
     "rb_n_mirror": ("nfet_01v8", {"w": 1, "l": 2, "viagl": 100}),
@@ -16,8 +15,9 @@ DEVICES = {
 }
 DEVICES.update({f"rb_{key}": value for key, value in STAGE1.items()})
 # fingers of each replica device: XPRT and XNRT carry a whole tail unit (W=2), the comparator's
-# nfet tail half of one
-FINGERS = {"XPRT": ("rb_p_tail", 2), "XPRA": ("rb_p_in", 2), "XNRA": ("rb_n_in", 2), "XNRT": ("rb_n_tail", 4)}
+# nfet tail half of one; the PCTL diode and the amplifier's tail are pfet units like XPRT
+FINGERS = {"XPRT": ("rb_p_tail", 2), "XPRA": ("rb_p_in", 2), "XNRA": ("rb_n_in", 2), "XNRT": ("rb_n_tail", 4),
+           "XPPC": ("rb_p_tail", 2), "XPAT1": ("rb_p_tail", 2), "XPAT2": ("rb_p_tail", 2)}
 PORTS = ["VDD", "VSS", "VREF", "VBN", "NCTL", "PCTL", "REPO", "AIN"]
 
 
@@ -33,12 +33,12 @@ def fingers(devices, name, nets):
 def draw(devices):
     cell = gdstk.Cell("replica_bias")
     d = devices
-    top = Row([(d["rb_p_unit"], mos("VDD", "PCTL", "PCTL", "VDD"))]                # XPPC
+    top = Row(fingers(d, "XPPC", mos("VDD", "PCTL", "PCTL", "VDD"))
               + fingers(d, "XPRT", mos("VDD", "PCTL", "RSP", "VDD"))
               + fingers(d, "XPRA", mos("RSP", "VREF", "REPO", "RSP"))
-              + [(d["rb_p_unit"], mos("VDD", "PCTL", "AT1", "VDD")),               # XPAT1
-                 (d["rb_p_unit"], mos("AT1", "PCTL", "ATL", "VDD")),               # XPAT2
-                 (d["rb_p_amp"], mos("ATL", "AIN", "AD", "ATL")),                  # XPA1
+              + fingers(d, "XPAT1", mos("VDD", "PCTL", "AT1", "VDD"))
+              + fingers(d, "XPAT2", mos("AT1", "PCTL", "ATL", "VDD"))
+              + [(d["rb_p_amp"], mos("ATL", "AIN", "AD", "ATL")),                  # XPA1
                  (d["rb_p_amp"], mos("ATL", "VREF", "NCTL", "ATL"))], gap=1.4)     # XPA2
     bottom = Row([(d["rb_n_unit"], mos("VSS", "VBN", "PCTL", "VSS"))]              # XNPC
                  + fingers(d, "XNRT", mos("VSS", "NCTL", "RSN", "VSS"))
