@@ -183,7 +183,7 @@ def resistor_block(device, nets):
     # on each end: met1 links nearer the legs, met2 jumps nearer the outline
     link_y = {"top": round(top_pad[1] + 0.4, 2), "bottom": round(bottom_pad[3] - 0.4, 2)}
     jump_y = {"top": round(top_pad[3] - 0.3, 2), "bottom": round(bottom_pad[1] + 0.3, 2)}
-    for resistor, legs in chains(pattern).items():
+    for legs in chains(pattern).values():
         for k, (a, b) in enumerate(zip(legs, legs[1:])):
             end = "top" if k % 2 == 0 else "bottom"
             xa, xb = centre_x(a), centre_x(b)
@@ -426,4 +426,18 @@ def assemble(d, rd, stage1, stage2, cm_loop, stage3):
         y = track(stage3, net)
         wire(cell, M3, [(x0, y), (x0 + 0.6, y)], kit.TRACK)
         label(cell, M3, net, x0 + 0.3, y)
+
+    missing = set(PORTS + PROBES) - {text.text for text in cell.labels}
+    if missing:
+        raise LayoutError(f"no label for {sorted(missing)}")
+
+    # lower left corner at the origin
+    (x0, y0), _ = cell.bounding_box()
+    dx, dy = kit.snap(-x0), kit.snap(-y0)
+    for polygon in cell.polygons:
+        polygon.translate(dx, dy)
+    for text in cell.labels:
+        text.origin = (text.origin[0] + dx, text.origin[1] + dy)
+    for reference in cell.references:
+        reference.origin = (reference.origin[0] + dx, reference.origin[1] + dy)
     return cell
