@@ -19,12 +19,14 @@ all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 # come from Magic's sky130 generators (layout/kit.py); the script places and wires them.
 layout: $(VENV)/ok
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/floorplan.py
 
 # The drawn cells as small PNGs for the docs, in the kit's layer colours.
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/trim_dac.gds -rd png=docs/layout_trim_dac.png
 	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/comparator.gds -rd png=docs/layout_comparator.png
 	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/replica_bias.gds -rd png=docs/layout_replica_bias.png
+	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/core.gds -rd png=docs/layout_core.png
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)

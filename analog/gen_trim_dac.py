@@ -55,7 +55,9 @@ def main():
     nodes = ["VDD"] + [f"KS{j}" for j in range(STACK - 1)] + ["KG"]
     for j in range(STACK):
         lines.append(f"XKP{j} {nodes[j + 1]} PDG {nodes[j]} VDD {P} {PUNIT}")
-    lines.append(f"XKS KG DREF VSS VSS {N} {mos(12, 3)}")
+    lines.append("* XKS in four W=3 fingers, as drawn")
+    for j in range(4):
+        lines.append(f"XKS_{j + 1} KG DREF VSS VSS {N} {mos(3, 3)}")
     lines.append(f"XKK VDD KG DREF VSS {N} {mos(1, 1)}")
 
     for k in range(6):

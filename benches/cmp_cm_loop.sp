@@ -16,10 +16,10 @@ xr vdd 0 vref vbn nctl pctl repo repo replica_bias
 xd vdd 0 vbn 0 0 0 0 0 t5 tp tn trim_dac
 vt5 t5 0 {vdd}
 * wire-load estimates of the level above, as in cmp_switch
-cwn nctl 0 10f
-cwp pctl 0 10f
+cwn nctl 0 4f
+cwp pctl 0 5f
 cwtp tp 0 10f
-cwtn tn 0 10f
+cwtn tn 0 13f
 
 * INPUTS
 * at VREF through the gain stage's output impedance in RUN (34 kOhm a side, as in cmp_switch)

@@ -22,11 +22,12 @@ xb vdd 0 ibias vbn vbp bias
 xr vdd 0 vref vbn nctl pctl repo repo replica_bias
 xd vdd 0 vbn 0 0 0 0 0 t5 tp tn trim_dac
 vt5 t5 0 {vdd}
-* wire-load estimates of the level above: NCTL, PCTL and the TP/TN run from the DAC
-cwn nctl 0 10f
-cwp pctl 0 10f
+* wire-load estimates of the level above (slicer_analog, from the core's floorplan): NCTL, PCTL and
+* the TP/TN runs from the DAC
+cwn nctl 0 4f
+cwp pctl 0 5f
 cwtp tp 0 10f
-cwtn tn 0 10f
+cwtn tn 0 13f
 
 * INPUT RAMP
 * First pass: -50 mV to +50 mV and back about VREF, the trim range (+-2.35 mV at the chain input

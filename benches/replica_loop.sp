@@ -25,9 +25,9 @@ xc vdd 0 vref vref out tp tn nctl pctl vref tp tn comparator
 xd vdd 0 vbn 0 0 0 0 0 t5 tp tn trim_dac
 vt5 t5 0 {vdd}
 cout out 0 5f
-* wire-load estimates of slicer_analog on NCTL and PCTL
-cwn nctl 0 10f
-cwp pctl 0 10f
+* wire-load estimates of slicer_analog on NCTL and PCTL (the core's floorplan)
+cwn nctl 0 4f
+cwp pctl 0 5f
 
 .control
 set num_threads=1

@@ -39,13 +39,14 @@ GROUPS = {
     "inv_n": r"XIN\d+",
     "inv_p": r"XIP\d+",
     "kick_p": r"XKP\d+",
-    "kick_sense": r"XKS",
+    "kick_sense": r"XKS_\d+",
     "kick": r"XKK",
 }
 # the short devices get one gate contact, on the side that faces their channel
 GATE_SIDE = {"switch": {"botc": 0}, "inv_n": {"topc": 0}, "inv_p": {"topc": 0}}
-# XKS (W=12) in four fingers, so that it stands no taller than the pfet units beside it
-FINGERS = {"kick_sense": 4}
+# XKS (four W=3 instances in the schematic) as one device of four fingers, so that it stands no
+# taller than the pfet units beside it
+FINGERED = {"kick_sense"}
 
 
 # NETLIST
@@ -103,9 +104,9 @@ def device_table():
         model, length = models.pop(), lengths.pop()
         if not model.startswith("sky130_fd_pr__"):
             raise LayoutError(f"gen_trim_dac: {model} is not a kit device")
-        fingers = FINGERS.get(group, 1)
+        fingers = len(names) if group in FINGERED else 1
         for width in widths:
-            params = {"w": round(width / fingers, 4), "l": length, "viagl": 100}
+            params = {"w": width, "l": length, "viagl": 100}
             if fingers > 1:
                 params["nf"] = fingers
             params.update(GATE_SIDE.get(group, {}))
@@ -336,7 +337,7 @@ def draw_reference(cell, devices, x, y):
         matched.append(row)
     pitch = round(devices["td_punit"].width + REFERENCE_GAP, 3)
     ends = ([(devices["td_nref"], mos("XNREF"), 2.0), (devices["td_kick"], mos("XKK")),
-             (devices["td_kick_sense"], mos("XKS"))],
+             (devices["td_kick_sense"], mos(members("kick_sense")[0]))],
             [(devices[CELL_OF[name]], mos(name)) for name in members("kick_p")])
 
     def rows(offset):

@@ -112,9 +112,11 @@ def test_sizes_come_from_the_generator():
             _, params = trim_dac.DEVICES[trim_dac.CELL_OF[name]]
             assert params["w"] == trim_dac.NETLIST[name]["w"]
     assert trim_dac.NETLIST["XSP5"]["w"] == 8 * trim_dac.NETLIST["XSP0"]["w"]
-    _, params = trim_dac.DEVICES[trim_dac.CELL_OF["XKS"]]
-    assert params["w"] * params["nf"] == trim_dac.NETLIST["XKS"]["w"]
-    assert params["l"] == trim_dac.NETLIST["XKS"]["l"]
+    fingers = trim_dac.members("kick_sense")
+    _, params = trim_dac.DEVICES[trim_dac.CELL_OF[fingers[0]]]
+    assert params["nf"] == len(fingers) == 4
+    assert params["w"] * params["nf"] == sum(trim_dac.NETLIST[n]["w"] for n in fingers)
+    assert params["l"] == trim_dac.NETLIST[fingers[0]]["l"]
 
 
 def fingered(fingers, width):
