@@ -60,6 +60,15 @@ def main():
         lines.append(f"XKS_{j + 1} KG DREF VSS VSS {N} {mos(3, 3)}")
     lines.append(f"XKK VDD KG DREF VSS {N} {mos(1, 1)}")
 
+    lines.append("* output cascodes: the bits steer into TPS and TNS, and one nfet a side passes that to TP or TN, so")
+    lines.append("* that TP and TN do not see the bit nodes, whose wiring across the array is 50 to 370 fF a bit")
+    lines.append("* (extracted); their gate VCAS is two nfet diodes on a pfet unit (8.4 nA), a static node")
+    lines.append(f"XPCS VCAS PDG VDD VDD {P} {PUNIT}")
+    lines.append(f"XNC1 VCAS VCAS VC1 VSS {N} {mos(1, 2)}")
+    lines.append(f"XNC2 VC1 VC1 VSS VSS {N} {mos(1, 2)}")
+    lines.append(f"XCP TP VCAS TPS VSS {N} {mos(4, 1)}")
+    lines.append(f"XCN TN VCAS TNS VSS {N} {mos(4, 1)}")
+
     for k in range(6):
         lines.append(f"* bit {k}: {2 ** k} unit(s), steering pair, complement of T{k}")
         if k == 3:
@@ -67,8 +76,8 @@ def main():
         for j in range(2 ** k):
             lines.append(f"XU{k}_{j} B{k} DREF VSS VSS {N} {UNIT}")
         switch = mos(round(0.42 * max(1, 2 ** (k - 2)), 2), 0.15)
-        lines.append(f"XSP{k} TP T{k} B{k} VSS {N} {switch}")
-        lines.append(f"XSN{k} TN T{k}B B{k} VSS {N} {switch}")
+        lines.append(f"XSP{k} TPS T{k} B{k} VSS {N} {switch}")
+        lines.append(f"XSN{k} TNS T{k}B B{k} VSS {N} {switch}")
         lines.append(f"XIP{k} T{k}B T{k} VDD VDD {P} {SWP}")
         lines.append(f"XIN{k} T{k}B T{k} VSS VSS {N} {SW}")
     lines.append(".ends trim_dac")

@@ -130,10 +130,10 @@ def compute(trips, gain, vd0):
 
 
 # the timeline of benches/trim_cmp.cir (seconds)
-PASS1 = (5e-6, 145e-6)
-PASS2 = (150e-6, 290e-6)
-CODE_STEP = 2e-6
-SAMPLE_AT = 1.8e-6  # into each code's 2 us
+PASS1 = (5e-6, 395e-6)
+PASS2 = (400e-6, 790e-6)
+CODE_STEP = 6e-6
+SAMPLE_AT = 5.8e-6  # into each code's 6 us
 EDGE = 0.5e-6
 
 
@@ -141,7 +141,7 @@ def currents_from_tran(rows):
     """(vd grid, d1, d2 per code, c2 per code) from the rows of trim_cmp.txt: time vd time d1
     time d2 time c2.  d1 is the mean of pass 1 (vd rising) and pass 2 (vd falling, interpolated
     onto pass 1's vd); d2 and c2 are each code's mean over the two passes, read at 1.8 us into the
-    code's 2 us."""
+    code's 6 us."""
     import numpy as np
 
     data = np.array(rows, dtype=float)

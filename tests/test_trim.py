@@ -89,17 +89,18 @@ def write_run(folder, skip_tail=False, columns=8, chain="fig vd0 = 0.002\nfig ga
     trips = linear()
     rows = []
     t = 0.0
-    while t <= 290e-6 + 1e-12:
-        if t < 5e-6:
+    (a0, a1), (b0, b1) = trim.PASS1, trim.PASS2
+    while t <= b1 + 1e-12:
+        if t < a0:
             vd, sign = -0.07, 1
-        elif t <= 145e-6:
-            vd, sign = -0.07 + 0.14 * (t - 5e-6) / 140e-6, 1
-        elif t < 150e-6:
+        elif t <= a1:
+            vd, sign = -0.07 + 0.14 * (t - a0) / (a1 - a0), 1
+        elif t < b0:
             vd, sign = 0.07, -1
         else:
-            vd, sign = 0.07 - 0.14 * (t - 150e-6) / 140e-6, -1
-        start = 5e-6 if t < 147.5e-6 else 150e-6
-        code = min(63, int(max(t - start, 0) // 2e-6))
+            vd, sign = 0.07 - 0.14 * (t - b0) / (b1 - b0), -1
+        start = a0 if t < (a1 + b0) / 2 else b0
+        code = min(63, int(max(t - start, 0) // trim.CODE_STEP))
         d1 = G * vd + sign * 1.4e-9
         d2 = -G * trips[code]
         rows.append((t, vd, d1, d2, 1e-12 * code))
