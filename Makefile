@@ -86,8 +86,8 @@ mismatch-corners: all
 	  "ff 1.62 V 70 C" $(MISMATCH)/ff_1v62_70c "--corner ff_1v98_70c --at vdd=1.62" \
 	  "ff 1.98 V 0 C" $(MISMATCH)/ff_1v98_0c "--corner ff_1v98_70c --at temp=0"
 
-# Each block's shortest bench once at the five crossings of benches/crossings/corners.toml, on the
-# schematics, outside CI; cmp_switch with its row's ten samples. Then the envelope case (design review
+# Each block's shortest bench once at the five crossings of benches/crossings/corners.toml (the drawn
+# core extracted), outside CI; cmp_switch with its row's ten samples. Then the envelope case (design review
 # R10) with the ten samples at tt. docs/crossings.md is made from the runs; a failing case still
 # leaves its runs, and the table lists it.
 CROSSINGS := $(BUILD)/crossings
@@ -99,16 +99,16 @@ crossings: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 	rm -rf $(CROSSINGS)
 	-for b in $(CROSS_SLICER); do for c in $(CROSS_CORNERS); do echo "slicer $$b $$c 0"; done; done > $(BUILD)/crossings.jobs
 	-for b in $(CROSS_CORE); do for c in $(CROSS_CORNERS); do echo "core $$b $$c $$([ $$b = cmp_switch ] && echo 10 || echo 0)"; done; done >> $(BUILD)/crossings.jobs
-	-xargs -P $(JOBS) -L 1 sh -c 'signoff sim benches/crossings/$$0.toml $$1 --corner $$2 --schematic --samples $$3 -j 1 --out $(CROSSINGS)/runs/$$1/$$2 > /dev/null 2>&1' < $(BUILD)/crossings.jobs
-	-signoff sim signoff/slicer.toml cal cal_envelope --corner tt --schematic --samples 10 -j $(JOBS) --out $(CROSSINGS)/envelope
+	-xargs -P $(JOBS) -L 1 sh -c 'signoff sim benches/crossings/$$0.toml $$1 --corner $$2 --samples $$3 -j 1 --out $(CROSSINGS)/runs/$$1/$$2 > /dev/null 2>&1' < $(BUILD)/crossings.jobs
+	-signoff sim signoff/slicer.toml cal cal_envelope --corner tt --samples 10 -j $(JOBS) --out $(CROSSINGS)/envelope
 	$(PYTHON) benches/crossings.py docs/crossings.md $(CROSSINGS)/runs $(CROSSINGS)/envelope
 
 # The calibrated state held 1 s with gmin 1e-15 (design review R7, R22) at tt and ff_1v98_70c, and
 # with the ten samples at tt, outside CI; docs/drift.md is made from the runs.
 DRIFT := $(BUILD)/drift
 drift: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
-	-signoff sim signoff/slicer.toml drift --corner tt,ff_1v98_70c --schematic --samples 0 -j $(JOBS) --out $(DRIFT)/nominal
-	-signoff sim signoff/slicer.toml drift --corner tt --schematic --samples 10 -j $(JOBS) --out $(DRIFT)/samples
+	-signoff sim signoff/slicer.toml drift --corner tt,ff_1v98_70c --samples 0 -j $(JOBS) --out $(DRIFT)/nominal
+	-signoff sim signoff/slicer.toml drift --corner tt --samples 10 -j $(JOBS) --out $(DRIFT)/samples
 	$(PYTHON) benches/drift_table.py docs/drift.md $(DRIFT)/nominal $(DRIFT)/samples
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
