@@ -76,10 +76,10 @@ demo: all
 # that fails still leaves its runs for the table, which lists every failing sample.
 MISMATCH := $(BUILD)/mismatch
 mismatch-corners: all
-	-signoff sim signoff/slicer.toml cal pattern --corner ss_1v62_0c --samples 10 -j 2 --out $(MISMATCH)/ss_1v62_0c
-	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --samples 10 -j 2 --out $(MISMATCH)/ff_1v98_70c
-	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --at vdd=1.62 --samples 10 -j 2 --out $(MISMATCH)/ff_1v62_70c
-	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --at temp=0 --samples 10 -j 2 --out $(MISMATCH)/ff_1v98_0c
+	-signoff sim signoff/slicer.toml cal pattern --corner ss_1v62_0c --samples 10 -j $(JOBS) --out $(MISMATCH)/ss_1v62_0c
+	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --samples 10 -j $(JOBS) --out $(MISMATCH)/ff_1v98_70c
+	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --at vdd=1.62 --samples 10 -j $(JOBS) --out $(MISMATCH)/ff_1v62_70c
+	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --at temp=0 --samples 10 -j $(JOBS) --out $(MISMATCH)/ff_1v98_0c
 	$(PYTHON) benches/mismatch_corners.py docs/mismatch-corners.md \
 	  ss_1v62_0c $(MISMATCH)/ss_1v62_0c "--corner ss_1v62_0c" \
 	  ff_1v98_70c $(MISMATCH)/ff_1v98_70c "--corner ff_1v98_70c" \
