@@ -9,6 +9,8 @@ PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# cores for the make targets outside CI (mismatch-corners, crossings, drift)
+JOBS ?= 4
 
 .PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout layout-png \
         mismatch-corners crossings drift
@@ -94,7 +96,6 @@ CROSSINGS := $(BUILD)/crossings
 CROSS_CORNERS := ss_1v62_70c ff_1v62_70c ff_1v98_0c tt_rc_high tt_rc_low
 CROSS_SLICER := startup ota_loop cm_loop ac noise replica_loop trim cal pattern
 CROSS_CORE := cmp_switch cmp_cm_loop
-JOBS ?= 4
 crossings: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 	rm -rf $(CROSSINGS)
 	-for b in $(CROSS_SLICER); do for c in $(CROSS_CORNERS); do echo "slicer $$b $$c 0"; done; done > $(BUILD)/crossings.jobs
