@@ -27,15 +27,17 @@ ROW_TRACK = 0.3       # met3 tracks over the array
 SLOT_PITCH_MIN = 0.65
 LINE = 0.3            # met2 lines joining the blocks
 LINE_PITCH = 0.8
-JOIN = 0.4            # met4 joining TP and TN across the channels
+JOIN = 0.4            # met4 joining TP, TN and VCAS across the channels
 REFERENCE_GAP = 1.4
 STEERING_GAP = 1.2    # pads brought out 0.5 um past two neighbours' outlines, 0.2 um between them
 
 GROUPS = {
     "unit": r"XU\d+_\d+|XND\d+",
-    "punit": r"XP(D|F|SP|SN)\d+",
+    "punit": r"XP(D|F|SP|SN)\d+|XPCS",
     "nref": r"XNREF",
+    "cascode_bias": r"XNC\d+",
     "switch": r"XS[PN]\d+",
+    "cascode": r"XC[PN]",
     "inv_n": r"XIN\d+",
     "inv_p": r"XIP\d+",
     "kick_p": r"XKP\d+",
@@ -262,22 +264,33 @@ def centre(box):
     return round((box[0] + box[2]) / 2, 2), round((box[1] + box[3]) / 2, 2)
 
 
+def tie_off(cell, placed):
+    """A dummy's source, gate and drain tied to its guard ring."""
+    _, body = placed.terminal("body")
+    _, source = placed.terminal("left")
+    _, drain = placed.terminal("right")
+    _, gate = placed.terminal("gate_top")
+    middle = centre(source)[1]
+    rect(cell, M1, body[0], middle - 0.2, source[2], middle + 0.2)
+    rect(cell, M1, body[0], gate[1], gate[0] + 0.1, gate[3])
+    sx, dx = centre(source)[0], centre(drain)[0]
+    via(cell, M1, M2, sx, middle)
+    via(cell, M1, M2, dx, middle)
+    wire(cell, M2, [(sx, middle), (dx, middle)], 0.2)
+
+
 def draw_unit(cell, placed, role, slots):
     """Local wiring of one array unit; returns the via stacks it puts on the row's tracks as
     (net, x, y)."""
+    if role == ".":
+        tie_off(cell, placed)
+        return []
     _, body = placed.terminal("body")
     _, source = placed.terminal("left")
     _, drain = placed.terminal("right")
     _, gate = placed.terminal("gate_top")
     middle = centre(source)[1]
     rect(cell, M1, body[0], middle - 0.2, source[2], middle + 0.2)      # source to the ring
-    if role == ".":
-        rect(cell, M1, body[0], gate[1], gate[0] + 0.1, gate[3])       # gate to the ring
-        sx, dx = centre(source)[0], centre(drain)[0]
-        via(cell, M1, M2, sx, middle)
-        via(cell, M1, M2, dx, middle)
-        wire(cell, M2, [(sx, middle), (dx, middle)], 0.2)
-        return []
     gx, gy = centre(gate)
     via(cell, M1, M3, gx, gy)
     stacks = [("DREF", gx, gy)]
@@ -322,8 +335,10 @@ def track_span(routed, net):
 
 
 def draw_reference(cell, devices, x, y):
-    """The pfet units in two mirrored rows, the returns TP and TN next to the rows' middle; at the
-    right ends the VBN unit and the start-up kick's nfets above, its pfet stack below."""
+    """The pfet units in two mirrored rows, XPCS the top row's middle unit and the returns TP and TN
+    next to the rows' middle; at the right ends the VBN unit, the start-up kick's nfets and VCAS's
+    diodes above, the kick's pfet stack below. Adds 'middle': the x of XPCS's middle and of the
+    gaps on either side of it."""
     groups = {}
     for name in members("punit"):
         groups.setdefault(NETLIST[name]["drain"], []).append(name)
@@ -337,7 +352,8 @@ def draw_reference(cell, devices, x, y):
         matched.append(row)
     pitch = round(devices["td_punit"].width + REFERENCE_GAP, 3)
     ends = ([(devices["td_nref"], mos("XNREF"), 2.0), (devices["td_kick"], mos("XKK")),
-             (devices["td_kick_sense"], mos(members("kick_sense")[0]))],
+             (devices["td_kick_sense"], mos(members("kick_sense")[0]))] +
+            [(devices["td_cascode_bias"], mos(name)) for name in members("cascode_bias")],
             [(devices[CELL_OF[name]], mos(name)) for name in members("kick_p")])
 
     def rows(offset):
@@ -351,10 +367,13 @@ def draw_reference(cell, devices, x, y):
         bottom = xs[len(matched[0]) + len(ends[0]):][:len(matched[1])]
         return all(abs(b - a - pitch) < 0.003 for row in (top, bottom) for a, b in zip(row, row[1:]))
 
+    # TN's track at the top, five tracks from TP's: two apart, the two coupled by 2.0 fF along the
+    # returns.
+    order = ["VDD", "PDG", "DREF", "VBN", "TP", "VSS", "KG", "KS1", "KS0", "VC1", "VCAS", "TN"]
+
     # The bottom row's stubs would meet the top row's if its units stood right below them, and a
     # unit moved aside breaks the row's mirror. So the bottom row starts where none of its units
-    # has to move, as near as can be to half a pitch in (both rows' middles one above the other).
-    order = ["VDD", "PDG", "DREF", "VBN", "TP", "VSS", "TN", "KG", "KS1", "KS0"]
+    # has to move, as near as can be to the start that puts both rows' middles one above the other.
     half = (len(matched[0]) - len(matched[1])) * pitch / 2
     for step in range(int(pitch / 0.02)):
         offset = round(half + (step + 1) // 2 * 0.02 * (1 if step % 2 else -1), 2)
@@ -365,13 +384,44 @@ def draw_reference(cell, devices, x, y):
         except LayoutError:
             continue
         if evenly(trial):
-            return channel(cell, *rows(offset), x=x, y=y, order=order)
+            routed = channel(cell, *rows(offset), x=x, y=y, order=order)
+            outlines = [item.outline() for item, _ in routed["placed"][:len(matched[0])]]
+            k = len(outlines) // 2
+            routed["middle"] = ((outlines[k][0] + outlines[k][2]) / 2, (outlines[k - 1][2] + outlines[k][0]) / 2,
+                                (outlines[k][2] + outlines[k + 1][0]) / 2)
+            return routed
     raise LayoutError("no start found for the reference's bottom row with its units evenly spaced")
+
+
+def cascode_block(device):
+    """The cascodes XCP and XCN side by side in the same orientation between two dummies, their
+    guard rings drawn over each other, as one device for the channel: terminals 'XCP_left' ...
+    'XCN_gate_top', and 'body' on the ring strip between the two cascodes."""
+    pitch, _, _ = ring_pitch(device)
+    cell = gdstk.Cell("td_cascode_block")
+    placed = [Placed(cell, device, k * pitch, 0.0) for k in range(4)]
+    tie_off(cell, placed[0])
+    tie_off(cell, placed[3])
+    terminals = {"body": placed[2].terminal("body")}
+    for name, item in (("XCP", placed[1]), ("XCN", placed[2])):
+        for terminal in ("left", "right", "gate_top", "gate_bottom"):
+            terminals[f"{name}_{terminal}"] = item.terminal(terminal)
+    return kit.Device(cell.name, device.kind, device.params, cell, terminals)
+
+
+def cascode_nets():
+    nets = {"body": "VSS"}
+    for name in members("cascode"):
+        for terminal, net in mos(name).items():
+            if terminal != "body":
+                nets[f"{name}_{'gate_top' if terminal == 'gate' else terminal}"] = net
+    return nets
 
 
 def draw_steering(cell, devices, x, y):
     """The inverters above, bit 5 to bit 0 from the left; the steering pairs below, mirrored about
-    their middle: the TP switches from bit 5 to bit 0, then the TN switches from bit 0 to bit 5."""
+    their middle: the TPS switches from bit 5 to bit 0, the cascode block, then the TNS switches
+    from bit 0 to bit 5."""
     bit_count = len(members("inv_p"))
     bits = [f"B{k}" for k in range(bit_count)]
     top, bottom = [], []
@@ -380,11 +430,20 @@ def draw_steering(cell, devices, x, y):
         top.append((devices["inv_n"], mos(f"XIN{k}"), 0.4))
     for k in reversed(range(bit_count)):
         bottom.append((devices[CELL_OF[f"XSP{k}"]], mos(f"XSP{k}")))
+    bottom.append((devices["cascode_block"], cascode_nets()))
     for k in range(bit_count):
         bottom.append((devices[CELL_OF[f"XSN{k}"]], mos(f"XSN{k}")))
-    order = ["TP", "TN", "VSS"] + bits + [f"T{k}B" for k in range(bit_count)] + \
+    order = ["VCAS", "TP", "TN", "TPS", "TNS", "VSS"] + bits + [f"T{k}B" for k in range(bit_count)] + \
             [f"T{k}" for k in range(bit_count)] + ["VDD"]
     return channel(cell, Row(top, gap=STEERING_GAP), Row(bottom, gap=STEERING_GAP), x=x, y=y, order=order)
+
+
+def pair_middle(routed):
+    """x of the cascode block's middle."""
+    boxes = [item.outline() for item, _ in routed["placed"] if item.device.name == "td_cascode_block"]
+    if len(boxes) != 1:
+        raise LayoutError("the steering channel does not hold the cascode block")
+    return (boxes[0][0] + boxes[0][2]) / 2
 
 
 def draw(generated):
@@ -397,30 +456,33 @@ def draw(generated):
     devices["inv_n"] = brought_out(generated["td_inv_n"])
     devices["inv_p"] = brought_out(generated["td_inv_p"])
     devices["td_kick_sense"] = strapped(generated["td_kick_sense"], toward=-1)
+    devices["cascode_block"] = cascode_block(generated["td_cascode"])
     bit_count = len(members("inv_p"))
     bits = [f"B{k}" for k in range(bit_count)]
 
     # REFERENCE CHAIN AND START-UP KICK
     reference = draw_reference(cell, devices, 0.0, 0.0)
-    ref_tp, ref_tn = track_span(reference, "TP"), track_span(reference, "TN")
 
-    # STEERING: drawn once aside to find the middle of its switches, then over the returns
+    # STEERING: drawn once aside to find the middle of its cascodes, then over the reference's top
+    # row's middle unit (XPCS)
+    middle, left_gap, right_gap = reference["middle"]
     trial = draw_steering(gdstk.Cell("trial"), devices, 0.0, 0.0)
-    trial_middle = (track_span(trial, "TP")[1] + track_span(trial, "TN")[0]) / 2
-    returns_middle = (min(ref_tp[0], ref_tn[0]) + max(ref_tp[1], ref_tn[1])) / 2
-    steering = draw_steering(cell, devices, round(returns_middle - trial_middle, 1),
-                             reference["y1"] + BLOCK_GAP)
+    steering = draw_steering(cell, devices, round(middle - pair_middle(trial), 1), reference["y1"] + BLOCK_GAP)
 
-    # TP and TN: met4 from the reference's tracks up to the steering's, at the far ends of their overlap
-    for net, end in (("TP", 0), ("TN", 1)):
-        lo = max(track_span(reference, net)[0], track_span(steering, net)[0]) + 1.0
-        hi = min(track_span(reference, net)[1], track_span(steering, net)[1]) - 1.0
-        if hi < lo:
-            raise LayoutError(f"the reference's and the steering's {net} tracks do not overlap")
-        x = round((lo, hi)[end], 2)
-        ys = [reference["tracks"][net], steering["tracks"][net]]
-        for y in ys:
+    # TP, TN and VCAS: met4 from the steering's tracks down to the reference's, TP and TN in the gaps
+    # on either side of XPCS, VCAS over it
+    joins = {}
+    for net, x in (("TP", left_gap), ("TN", right_gap), ("VCAS", middle)):
+        x = joins[net] = round(x, 2)
+        ys = []
+        for routed in (reference, steering):
+            y = routed["tracks"][net]
+            lo, hi = track_span(routed, net)
+            hi = max(hi, lo + 1.0)
+            if not lo <= x <= hi:
+                wire(cell, M3, [(x, y), (min(max(x, lo), hi), y)], kit.TRACK)
             via(cell, M3, M4, x, y)
+            ys.append(y)
         wire(cell, M4, [(x, ys[0]), (x, ys[1])], JOIN)
 
     # ARRAY: the active grid inside a ring of dummies, rings drawn over each other
@@ -482,9 +544,10 @@ def draw(generated):
         wire(cell, M2, [(line_x[net], min(ys)), (line_x[net], max(ys))], LINE)
 
     # LABELS
-    for net in PORTS:
+    for net in PORTS + ["TPS", "TNS", "VCAS"]:
         routed = reference if net == "VBN" else steering
-        label(cell, M3, net, track_span(routed, net)[0], routed["tracks"][net])
+        x = min(track_span(routed, net)[0], joins.get(net, math.inf))
+        label(cell, M3, net, x, routed["tracks"][net])
     for net in ["DREF"] + bits:
         (r, _), points = min((key, points) for key, points in stacks.items() if key[1] == net)
         label(cell, M3, net, min(p[0] for p in points), points[0][1])
