@@ -1,7 +1,8 @@
 """trim_dac: the 63 sinks and their 63-unit reference diode in one common-centroid array inside a
-ring of dummies, the steering pairs and inverters in a channel below it, the reference chain and the
-DREF start-up kick in a channel below that, and the blocks joined by met2 lines to their right. Every
-device, net and size comes from the netlist that analog/gen_trim_dac.py types out.
+ring of dummies, the steering pairs, the output cascodes and the inverters in a channel below it, the
+reference chain, the cascodes' bias and the DREF start-up kick in a channel below that, and the
+blocks joined by met2 lines to their right. Every device, net and size comes from the netlist that
+analog/gen_trim_dac.py types out.
 Run: python3 layout/trim_dac.py prints the array's assignment map."""
 
 import contextlib

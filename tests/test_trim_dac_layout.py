@@ -1,4 +1,4 @@
-"""Short tests of the trim DAC's array assignment, reference rows and netlist reading
+"""Short tests of the trim DAC's array assignment, reference rows, cascode block and netlist reading
 (layout/trim_dac.py), and of the kit's finger strapping that XKS uses (layout/kit.py)."""
 
 import os
@@ -83,6 +83,27 @@ def test_reference_rows_mirrored_with_the_returns_in_the_middle():
     assert sorted(second[10:14]) == ["TN", "TN", "TP", "TP"]
 
 
+def test_reference_rows_with_the_cascode_bias_unit_in_the_middle():
+    groups = {"VCAS": 1, "PDG": 25, "DREF": 16, "TN": 8, "TP": 8}
+    first, second = trim_dac.reference_rows(groups, ["TP", "TN"])
+    assert (len(first), len(second)) == (29, 29)
+    assert first[14] == "VCAS" and second[14] == "PDG"
+    for row in (first, second):
+        assert row == row[::-1]
+        assert sorted(row[10:14]) == ["TN", "TN", "TP", "TP"]
+    assert first.count("PDG") + second.count("PDG") == 25
+
+
+def test_the_netlists_cascode_bias_unit_is_the_top_rows_middle_unit():
+    groups = {}
+    for name in trim_dac.members("punit"):
+        groups[trim_dac.NETLIST[name]["drain"]] = groups.get(trim_dac.NETLIST[name]["drain"], 0) + 1
+    assert groups == {"VCAS": 1, "PDG": 25, "DREF": 16, "TN": 8, "TP": 8}
+    assert trim_dac.CELL_OF["XPCS"] == trim_dac.CELL_OF["XPD0"] == "td_punit"
+    first, _ = trim_dac.reference_rows(groups, ["TP", "TN"])
+    assert first[len(first) // 2] == "VCAS"
+
+
 def test_reference_rows_that_cannot_be_mirrored_fail():
     with pytest.raises(kit.LayoutError):
         trim_dac.reference_rows({"PDG": 25, "DREF": 15}, [])
@@ -112,6 +133,9 @@ def test_sizes_come_from_the_generator():
             _, params = trim_dac.DEVICES[trim_dac.CELL_OF[name]]
             assert params["w"] == trim_dac.NETLIST[name]["w"]
     assert trim_dac.NETLIST["XSP5"]["w"] == 8 * trim_dac.NETLIST["XSP0"]["w"]
+    assert trim_dac.CELL_OF["XCP"] == trim_dac.CELL_OF["XCN"] == "td_cascode"
+    _, params = trim_dac.DEVICES["td_cascode"]
+    assert (params["w"], params["l"]) == (trim_dac.NETLIST["XCP"]["w"], trim_dac.NETLIST["XCP"]["l"]) == (4, 1)
     fingers = trim_dac.members("kick_sense")
     _, params = trim_dac.DEVICES[trim_dac.CELL_OF[fingers[0]]]
     assert params["nf"] == len(fingers) == 4
@@ -162,3 +186,43 @@ def test_finger_strapping_refuses_what_it_cannot_join():
     narrow = kit.Device("fake", "nfet_01v8", {"w": 2.0, "l": 3.0, "nf": 4}, fingered(4, 2.0))
     with pytest.raises(kit.LayoutError):
         kit.strapped(narrow)
+
+
+def single(width):
+    """A cell with the shapes of a one-finger MOSFET that the drawing reads: a tap ring (65/44), the
+    body strip on its left side, the source and drain strips and the gate strips above and below."""
+    cell = gdstk.Cell(f"fake_single_{width}")
+    half = width / 2
+    outer = (2.0, half + 1.2)
+    for box in (((-outer[0], -outer[1]), (-outer[0] + 0.3, outer[1])), ((outer[0] - 0.3, -outer[1]), outer),
+                ((-outer[0], -outer[1]), (outer[0], -outer[1] + 0.3)), ((-outer[0], outer[1] - 0.3), outer)):
+        cell.add(gdstk.rectangle(*box, layer=65, datatype=44))
+    cell.add(gdstk.rectangle((-1.9, -half - 0.9), (-1.67, half + 0.9), layer=68, datatype=20))
+    for x in (-0.7, 0.7):
+        cell.add(gdstk.rectangle((x - 0.115, -half), (x + 0.115, half), layer=68, datatype=20))
+    cell.add(gdstk.rectangle((-0.5, half + 0.16), (0.5, half + 0.39), layer=68, datatype=20))
+    cell.add(gdstk.rectangle((-0.5, -half - 0.39), (0.5, -half - 0.16), layer=68, datatype=20))
+    return cell
+
+
+def test_cascode_block_side_by_side_between_dummies():
+    device = kit.Device("fake", "nfet_01v8", {"w": 4.0, "l": 1.0}, single(4.0))
+    pitch, _, _ = trim_dac.ring_pitch(device)
+    assert pitch == 3.7
+    block = trim_dac.cascode_block(device)
+    assert len(block.cell.references) == 4
+    assert sorted(r.origin[0] for r in block.cell.references) == [0.0, 3.7, 7.4, 11.1]
+    # same orientation: XCN is XCP moved one pitch to the right, terminal for terminal
+    for terminal in ("left", "right", "gate_top", "gate_bottom"):
+        p, n = block.terminals[f"XCP_{terminal}"][1], block.terminals[f"XCN_{terminal}"][1]
+        assert n == pytest.approx((p[0] + pitch, p[1], p[2] + pitch, p[3]))
+    # the body strip between the two cascodes, the block's middle between them
+    body = block.terminals["body"][1]
+    assert block.terminals["XCP_right"][1][2] < body[0] < body[2] < block.terminals["XCN_left"][1][0]
+    assert (block.x0 + block.x1) / 2 == pytest.approx(1.5 * pitch)
+
+
+def test_cascode_nets_from_the_netlist():
+    nets = trim_dac.cascode_nets()
+    assert nets == {"body": "VSS", "XCP_left": "TPS", "XCP_gate_top": "VCAS", "XCP_right": "TP",
+                    "XCN_left": "TNS", "XCN_gate_top": "VCAS", "XCN_right": "TN"}
