@@ -1,6 +1,6 @@
 """trim_dac: the 63 sinks and their 63-unit reference diode in one common-centroid array inside a
-ring of dummies, the steering pairs, the output cascodes and the inverters in a channel below it, the
-reference chain, the cascodes' bias and the DREF start-up kick in a channel below that, and the
+ring of dummies, the steering pairs, the output cascodes with their bias diodes and the inverters in
+a channel below it, the reference chain and the DREF start-up kick in a channel below that, and the
 blocks joined by met2 lines to their right. Every device, net and size comes from the netlist that
 analog/gen_trim_dac.py types out.
 Run: python3 layout/trim_dac.py prints the array's assignment map."""
@@ -337,9 +337,9 @@ def track_span(routed, net):
 
 def draw_reference(cell, devices, x, y):
     """The pfet units in two mirrored rows, XPCS the top row's middle unit and the returns TP and TN
-    next to the rows' middle; at the right ends the VBN unit, the start-up kick's nfets and VCAS's
-    diodes above, the kick's pfet stack below. Adds 'middle': the x of XPCS's middle and of the
-    gaps on either side of it."""
+    next to the rows' middle; at the right ends the VBN unit and the start-up kick's nfets above,
+    its pfet stack below. Adds 'middle': the x of XPCS's middle and of the gaps on either side of
+    it."""
     groups = {}
     for name in members("punit"):
         groups.setdefault(NETLIST[name]["drain"], []).append(name)
@@ -353,8 +353,7 @@ def draw_reference(cell, devices, x, y):
         matched.append(row)
     pitch = round(devices["td_punit"].width + REFERENCE_GAP, 3)
     ends = ([(devices["td_nref"], mos("XNREF"), 2.0), (devices["td_kick"], mos("XKK")),
-             (devices["td_kick_sense"], mos(members("kick_sense")[0]))] +
-            [(devices["td_cascode_bias"], mos(name)) for name in members("cascode_bias")],
+             (devices["td_kick_sense"], mos(members("kick_sense")[0]))],
             [(devices[CELL_OF[name]], mos(name)) for name in members("kick_p")])
 
     def rows(offset):
@@ -368,9 +367,9 @@ def draw_reference(cell, devices, x, y):
         bottom = xs[len(matched[0]) + len(ends[0]):][:len(matched[1])]
         return all(abs(b - a - pitch) < 0.003 for row in (top, bottom) for a, b in zip(row, row[1:]))
 
-    # TN's track at the top, five tracks from TP's: two apart, the two coupled by 2.0 fF along the
+    # TN's track at the top, far from TP's: two tracks apart, the two coupled by 2.0 fF along the
     # returns.
-    order = ["VDD", "PDG", "DREF", "VBN", "TP", "VSS", "KG", "KS1", "KS0", "VC1", "VCAS", "TN"]
+    order = ["VDD", "PDG", "DREF", "VBN", "TP", "VSS", "KG", "KS1", "KS0", "VCAS", "TN"]
 
     # The bottom row's stubs would meet the top row's if its units stood right below them, and a
     # unit moved aside breaks the row's mirror. So the bottom row starts where none of its units
@@ -420,22 +419,23 @@ def cascode_nets():
 
 
 def draw_steering(cell, devices, x, y):
-    """The inverters above, bit 5 to bit 0 from the left; the steering pairs below, mirrored about
-    their middle: the TPS switches from bit 5 to bit 0, the cascode block, then the TNS switches
-    from bit 0 to bit 5."""
+    """The inverters above, bit 5 to bit 0 from the left, then VCAS's diodes; the steering pairs
+    below, mirrored about their middle: the TPS switches from bit 5 to bit 0, the cascode block,
+    then the TNS switches from bit 0 to bit 5."""
     bit_count = len(members("inv_p"))
     bits = [f"B{k}" for k in range(bit_count)]
     top, bottom = [], []
     for k in reversed(range(bit_count)):
         top.append((devices["inv_p"], mos(f"XIP{k}")))
         top.append((devices["inv_n"], mos(f"XIN{k}"), 0.4))
+    top += [(devices["td_cascode_bias"], mos(name)) for name in members("cascode_bias")]
     for k in reversed(range(bit_count)):
         bottom.append((devices[CELL_OF[f"XSP{k}"]], mos(f"XSP{k}")))
     bottom.append((devices["cascode_block"], cascode_nets()))
     for k in range(bit_count):
         bottom.append((devices[CELL_OF[f"XSN{k}"]], mos(f"XSN{k}")))
     order = ["VCAS", "TP", "TN", "TPS", "TNS", "VSS"] + bits + [f"T{k}B" for k in range(bit_count)] + \
-            [f"T{k}" for k in range(bit_count)] + ["VDD"]
+            [f"T{k}" for k in range(bit_count)] + ["VC1", "VDD"]
     return channel(cell, Row(top, gap=STEERING_GAP), Row(bottom, gap=STEERING_GAP), x=x, y=y, order=order)
 
 

@@ -13,6 +13,8 @@ end).
 
 **Fix:** the steering channel is placed over XPCS, the reference's middle unit. TP and TN run down in
 the gaps on either side of XPCS and VCAS runs down over it, 2.7 um from each. TN's track is the top
-one of the reference channel, five tracks above TP's. The next extraction gave 22.0 fF on TP and
-21.0 fF on TN, 0.7 fF between them. VCAS's track now lies beside TN's, and 1.8 fF from TP and
-3.0 fF from TN go to VCAS, a static node.
+one of the reference channel, six tracks above TP's. With the cascodes' bias diodes in the steering
+channel (dac-layout-cascode-bias-width.md) the extraction gave 21.6 fF on TP and 19.9 fF on TN,
+0.9 fF between them, and 1.4 and 1.7 fF from them to VCAS. Swapping TP's and TN's places in the
+reference's bottom row evened TP and TN (21.5 and 21.1 fF) but took their coupling to 1.6 fF, and
+was not kept.
