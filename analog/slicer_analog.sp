@@ -17,6 +17,6 @@ Cw_outp OUTP VSS 10f
 Cw_outn OUTN VSS 10f
 Cw_nctl NCTL VSS 4f
 Cw_pctl PCTL VSS 5f
-Cw_tp TP VSS 10f
+Cw_tp TP VSS 12f
 Cw_tn TN VSS 13f
 .ends slicer_analog

@@ -18,7 +18,7 @@ vt5 t5 0 {vdd}
 * wire-load estimates of the level above, as in cmp_switch
 cwn nctl 0 4f
 cwp pctl 0 5f
-cwtp tp 0 10f
+cwtp tp 0 12f
 cwtn tn 0 13f
 
 * INPUTS

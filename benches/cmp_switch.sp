@@ -26,7 +26,7 @@ vt5 t5 0 {vdd}
 * the TP/TN runs from the DAC
 cwn nctl 0 4f
 cwp pctl 0 5f
-cwtp tp 0 10f
+cwtp tp 0 12f
 cwtn tn 0 13f
 
 * INPUT RAMP

@@ -140,7 +140,7 @@ EDGE = 0.5e-6
 def currents_from_tran(rows):
     """(vd grid, d1, d2 per code, c2 per code) from the rows of trim_cmp.txt: time vd time d1
     time d2 time c2.  d1 is the mean of pass 1 (vd rising) and pass 2 (vd falling, interpolated
-    onto pass 1's vd); d2 and c2 are each code's mean over the two passes, read at 1.8 us into the
+    onto pass 1's vd); d2 and c2 are each code's mean over the two passes, read at 5.8 us into the
     code's 6 us."""
     import numpy as np
 
