@@ -23,56 +23,81 @@ stand in the locked file signoff/slicer.limits.toml (an exact copy, never edited
 
 ## Results
 
-Every figure below is from the **schematic** (no block is drawn yet; nothing is extracted), from
-the run named in its column: **CI** is `signoff run signoff/slicer.toml` as `.ci/run` ran it on
-2026-12-24 (clean clone, empty HOME, CI wall time 118 s on 8 cores) (build/signoff/slicer/report.json). ss is ss_1v62_0c (ss, 1.62 V, 0 C, res and cap high),
-ff is ff_1v98_70c (ff, 1.98 V, 70 C, res and cap low).
+The comparator, the replica bias and the trim DAC are drawn by layout/core.py (DRC clean in KLayout
+and Magic, LVS clean in netgen, in the core configuration). Every figure below is from their
+**extracted** netlists (capacitance only) with the other blocks (bias, OTA, capacitor network) as
+**schematics**, from the run named: **CI** is `.ci/run` on a clean clone with an empty HOME, which
+runs `signoff run signoff/slicer.toml` and `signoff run signoff/core.toml`
+(build/signoff/NAME/report.json). ss is ss_1v62_0c (ss, 1.62 V, 0 C, res and cap high), ff is
+ff_1v98_70c (ff, 1.98 V, 70 C, res and cap low).
 
 | # | Row (specification) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|---|
-| 1 | Residual offset after calibration, input-referred | +-0.3 mV | -0.015 mV | -0.027 mV | +0.034 mV | cal |
-| 1 | the same, ten fixed-seed mismatch samples at tt | +-0.3 mV | -0.089 to +0.007 mV | | | cal |
-| 2 | Pattern at a 2 mV step, after calibration | 16 of 16 chips | 16 | 16 | 16 | pattern |
-| 3 | Upper -3 dB frequency, from the detector's source | >= 100 kHz | 120.1 kHz | 108.3 kHz | 132.9 kHz | ac |
+| 1 | Residual offset after calibration, input-referred | +-0.3 mV | -0.031 mV | -0.033 mV | -0.026 mV | cal |
+| 1 | the same, ten fixed-seed mismatch samples at tt | +-0.3 mV | -0.051 to +0.004 mV | | | cal |
+| 2 | Pattern at a 2 mV step, after calibration (extracted core) | 16 of 16 chips | 16 | 16 | 16 | pattern |
+| 3 | Upper -3 dB frequency, from the detector's source | >= 100 kHz | 120.0 kHz | 108.2 kHz | 132.8 kHz | ac |
 | 4 | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | <= 150 uV | 20.4 uV | 19.0 uV | 23.2 uV | noise |
-| 5 | Supply current, clock stopped (tt, 1.8 V) | <= 12 uA | 6.36 uA | | | idle |
-| 10 | Stretch: supply current | <= 8 uA | 6.36 uA (met) | | | idle |
+| 5 | Supply current, clock stopped (tt, 1.8 V) | <= 12 uA | 6.29 uA | | | idle |
+| 10 | Stretch: supply current | <= 8 uA | 6.29 uA (met) | | | idle |
 | 6 | Calibration from EN, after a supply ramp | <= 150 us | 119.5 us | 119.5 us | 119.5 us | cal |
-| 7 | Phase margin, OTA (worse of START and RUN) | >= 55 deg | 73.9 | 76.3 | 73.2 | ota_loop |
-| 7 | Phase margin, OTA common-mode loop | >= 55 deg | 69.7 | 72.7 | 66.5 | cm_loop |
-| 7 | Phase margin, replica-bias loop | >= 55 deg | 75.6 | 76.1 | 74.5 | replica_loop |
+| 7 | Phase margin, OTA (worse of START and RUN) | >= 55 deg | 73.3 | 75.7 | 72.6 | ota_loop |
+| 7 | Phase margin, OTA common-mode loop | >= 55 deg | 69.2 | 72.3 | 66.0 | cm_loop |
+| 7 | Phase margin, replica-bias loop | >= 55 deg | 73.5 | 74.0 | 72.2 | replica_loop |
 | | Self-biased loops settled after the supply ramp | <= 40 us | 22.3 us | 18.0 us | 25.6 us | startup |
-| | Trim step, largest of 63, input-referred | <= 0.1 mV | 0.076 mV | 0.075 mV | 0.077 mV | trim |
-| | Trim range beyond the untrimmed offset, ten samples at tt | >= 0 mV | 1.81 to 2.39 mV | | | trim |
+| | Trim step, largest of 63, input-referred | <= 0.1 mV | 0.070 mV | 0.070 mV | 0.071 mV | trim |
+| | Trim range beyond the untrimmed offset, ten samples at tt | >= 0 mV | 1.38 to 2.02 mV | | | trim |
+| | Comparator hysteresis at its input, ten samples at each corner (core) | <= 10 mV | 0.031 to 0.046 mV | 0.034 to 0.043 mV | 0.032 to 0.076 mV | cmp_switch |
+| | Phase margin, comparator's first-stage CM loop (core) | >= 55 deg | 78.9 | 79.9 | 77.7 | cmp_cm_loop |
 | 8 | Model residual offset against the transistors | <= 0.1 mV | no bench yet (model not built) | | | model |
 | 9 | Stretch: bit error rate at 1 mV (model) | <= 1e-3 | no bench yet | | | model |
 | | Logic: cocotb bench, slack, routing | 0 failures, >= 0 ns, 0 | no bench yet (the Icarus test passes) | | | logic, flow |
 
 Information from the same runs: stage gain 19.71 (tt), 19.75 (ss), 19.61 (ff) with its phase at
 1 kHz -0.4 deg (the chain's sign, design review R3); -3 dB frequency from the pins 1.0 MHz (tt); noise
-with the detector's 300 kOhm made noisy 37.8 uV (tt); OTA current 4.03 uA and GBW in RUN 20.5 MHz
-(tt, 18.7 MHz ss); replica output within 1.1 mV of VREF at every corner; calibrated code 31 at each
-corner (mismatch samples: 24 to 35); trim range about +-2.35 mV at each corner, the step in the mismatch
-samples 0.074 to 0.094 mV (unit mismatch, about 3 % a unit); hysteresis seen on the cal bench's slow
-ramps 0.23 to 0.33 mV (chain lag on the ramp included). The noise figure is the small-signal noise of
-the RUN state from .noise; ngspice's devices are silent in transient, so the noise of the clocked
-calibration is not simulated. With no carrier present OUT toggles on noise: the toggle rate is not
-estimated yet (datasheet, pending). A +-20 mV envelope present through the calibration moves the
-residual by 0.005, 0.003 and 0.046 mV (tt, ss, ff; bench cal_envelope against cal, design review R10;
-`signoff sim` runs: `signoff run` runs no bench that no row reads).
-The OTA, CM and replica loop benches carry the comparator itself as the stage's load.
+with the detector's 300 kOhm made noisy 37.8 uV (tt); OTA current 4.03 uA; replica output within
+1.1 mV of VREF at every corner; calibrated code 31 at each corner (mismatch samples: 26 to 39); trim
+range about +-2.15 mV at each corner, the step in the mismatch samples 0.065 to 0.078 mV (unit
+sigma(I)/I about 1.3 %); the comparator at both ends of cmp_switch's ramp 0.69 to 0.96 uA in the 30
+samples, and it resolves 1 LSB in 2.1 to 3.0 us there; hysteresis seen on the cal bench's slow ramps
+0.31 to 0.37 mV (chain lag on the ramp included); OUT rises 1.8 to 2.3 us after the cal bench's 2 mV
+up step. The noise figure is the small-signal noise of the RUN state from .noise; ngspice's devices
+are silent in transient, so the noise of the clocked calibration is not simulated. With no carrier
+present OUT toggles on noise: the toggle rate is not estimated yet (datasheet, pending). The OTA, CM
+and replica loop benches carry the comparator itself as the stage's load.
+
+Outside CI, with their tables committed: `make mismatch-corners` (cal and pattern with the ten
+samples at the fast and slow corners, docs/mismatch-corners.md), `make crossings` (each block's
+shortest bench at five crossings of the specification's ranges, and the envelope case of design
+review R10 with ten samples, docs/crossings.md) and `make drift` (the calibrated state held 1 s with
+gmin 1e-15, design review R7, docs/drift.md). docs/review.md holds the review table.
 
 ![OUT against the input envelope at tt](docs/pattern_tt.png)
 
-docs/pattern_tt.png: the pattern bench at tt (schematic), made by `make demo` (benches/plot_pattern.py
-from `signoff sim signoff/slicer.toml pattern --corner tt`): calibration to 140 us, then the 16 chips,
-each window shaded green where OUT holds the right level.
+docs/pattern_tt.png: the pattern bench at tt (extracted core), plotted by benches/plot_pattern.py
+from `signoff sim signoff/slicer.toml pattern --corner tt` (make demo writes the same plot to
+build/demo): calibration to 140 us, then the 16 chips, each window shaded green where OUT holds the
+right level.
+
+![The drawn core](docs/layout_core.png)
+
+docs/layout_core.png: the core's floorplan (layout/floorplan.py, made by `make layout-png`), the
+comparator at the lower left, the replica bias above it and the trim DAC to the right, with the runs
+between them whose lengths size the wire estimates of analog/slicer_analog.sp. Each cell alone:
+docs/layout_comparator.png, docs/layout_replica_bias.png, docs/layout_trim_dac.png.
+
+| Cell | Size | Matched groups |
+|---|---|---|
+| comparator | 77.9 x 85.0 um | stage-1 inputs and tails ABBA with dummies; the two 560 um degeneration resistors as 10 legs each, interleaved, with dummy legs; stage-2 pair ABBA and its loads interdigitated; CM sense pair between its reference devices |
+| replica_bias | 1708 um2 | its copy of stage 1 in the comparator's fingers and orientation |
+| trim_dac | 189.8 x 147.0 um | the 63 units and their 63-unit diode in one common-centroid array, each bit symmetric about the centre, in a ring of dummies; output cascodes between dummies |
 
 Rows still open, with their figures and reasons, are listed in signoff/pending, which CI prints.
 
 ## Commands
 
-On a fresh machine (Debian with the kit in $PDK_ROOT, ngspice 45, Icarus 13 and `signoff`):
+On a fresh machine (Debian with the kit in $PDK_ROOT, ngspice 45, Icarus 13, Magic, netgen, KLayout
+and `signoff`):
 
     make demo     # calibrate and slice the Manchester pattern at tt, print the chips, write
                   # build/demo/pattern.png (OUT against the input)
@@ -80,28 +105,39 @@ On a fresh machine (Debian with the kit in $PDK_ROOT, ngspice 45, Icarus 13 and 
                   # `signoff run` on each configuration in signoff/ (what .ci/run calls)
 
 Both make their own set-up: the Python packages that the project imports (requirements.txt) go into
-a venv in build/venv on first use. `.ci/run` adds the apt packages (after `apt-get update`), builds
-everything from source with `make all`, prints signoff/pending and runs `make test`. Also:
-`make rtl-test` (the Icarus test of the logic alone), `make regenerate` (the generated netlist and
-pattern source), `make sizing` (the gm/ID and delay tables, a few minutes).
+a venv in build/venv on first use, and `make all` draws the core into build/layout (GDS, never
+committed). `.ci/run` adds the apt packages (after `apt-get update`), builds everything from source
+with `make all`, prints signoff/pending and runs `make test`. Also: `make layout` (the core's GDS
+and its floorplan), `make layout-png` (the layout PNGs in docs/), `make rtl-test` (the Icarus test of
+the logic alone), `make regenerate` (the generated netlist and pattern source), `make sizing` (the
+gm/ID and delay tables, a few minutes), and the runs outside CI `make mismatch-corners`,
+`make crossings` and `make drift` (each some minutes on JOBS=4 cores; each writes its table in docs/).
 
 The project needs **`signoff`**, its sign-off command (`signoff help`): it runs the benches at the
-three corners and ten fixed-seed mismatch samples and judges every row. Only its last line
-**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+three corners and ten fixed-seed mismatch samples, checks the drawn cells (DRC, LVS, extraction)
+and judges every row. Only its last line **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+everything that failed stands in signoff/pending.
 
 ## Layout of the repository
 
     analog/   leaf blocks (bias, ota, cap_network, comparator, replica_bias, trim_dac; trim_dac.sp is
               typed out by gen_trim_dac.py) and the levels above (gain_stage, slicer_analog)
-    benches/  plain ngspice decks, one a bench, and the measurements written in Python
-              (chips.py, margin.py, trim.py, plot_pattern.py)
+    layout/   core.py draws the comparator, replica_bias and trim_dac (gdstk, devices from Magic's
+              sky130 generators through kit.py); floorplan.py places them for the wire estimates
+    benches/  plain ngspice decks, one a bench, and the measurements and tables written in Python
+              (chips.py, margin.py, trim.py, plot_pattern.py, mismatch_corners.py, crossings.py,
+              drift_table.py); crossings/ holds the configurations of make crossings
     rtl/      cal_fsm.sv, its d_cosim wrapper and its Icarus test
     sizing/   gm/ID and delay-table generators, the tables, and their reader
-    signoff/  slicer.toml (benches, cells), the locked limits copy, pending
-    tests/    unit tests of the project's own code; tests/cases holds inputs written here
-    docs/     review.md (findings R1 to R15), failures/ (one note per design failure met)
+    signoff/  slicer.toml (whole chain, kind models), core.toml (the drawn core, kind analog), the
+              locked limits copies, pending
+    tests/    unit tests of the project's own code; tests/cases holds inputs written here,
+              tests/faults the planted faults
+    docs/     review.md (the review table), failures/ (one note per design failure met), the tables
+              of the runs outside CI, the PNGs
 
 Ports added to the architecture's list, each explained in its block: the OTA's CMSP/CMSN (the CMFB
 sense resistors' far ends, so that the loop benches open the CM loop), the comparator's VREF (its
-first stage's CM loop), and the replica bias's REPO/AIN (the loop's break point at a gate).
+first stage's CM loop) and CMSP/CMSN (the gates of that loop's sense pair, tied to TP and TN at the
+level above, so that cmp_cm_loop opens the loop), and the replica bias's REPO/AIN (the loop's break
+point at a gate).
