@@ -70,7 +70,11 @@ Outside CI, with their tables committed: `make mismatch-corners` (cal and patter
 samples at the fast and slow corners, docs/mismatch-corners.md), `make crossings` (each block's
 shortest bench at five crossings of the specification's ranges, and the envelope case of design
 review R10 with ten samples, docs/crossings.md) and `make drift` (the calibrated state held 1 s with
-gmin 1e-15, design review R7, docs/drift.md). docs/review.md holds the review table.
+gmin 1e-15, design review R7, docs/drift.md). On the extracted core all 40 samples of
+mismatch-corners calibrate (residual -0.075 to +0.002 mV) and slice 16 of 16 chips; every row of the
+55 crossing runs is met; a +-20 mV envelope through the calibration moves the residual by at most
+0.005 mV in the ten samples; the drift over the 1 s hold is at most 0.013 mV. docs/review.md holds
+the review table.
 
 ![OUT against the input envelope at tt](docs/pattern_tt.png)
 
