@@ -19,7 +19,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mismatch_corners import CollectError, figure, first_error, read_text, sample_folders  # noqa: E402
+from mismatch_corners import (CollectError, figure, first_error, read_text, sample_folders,  # noqa: E402
+                              write_table)
 
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 ENVELOPE_SHIFT_MV = 0.1
@@ -163,18 +164,9 @@ def document(runs, envelope):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: crossings.py OUTPUT.md CROSSINGS_FOLDER ENVELOPE_FOLDER", file=sys.stderr)
-        return 2
-    try:
-        text, failing = document(collect(argv[2]), collect_envelope(argv[3]))
-    except CollectError as exc:
-        print(f"crossings.py: error: {exc}", file=sys.stderr)
-        return 2
-    with open(argv[1], "w") as handle:
-        handle.write(text)
-    print(f"{argv[1]}: {'misses listed' if failing else 'every row met'}")
-    return 1 if failing else 0
+    return write_table(argv, "OUTPUT.md CROSSINGS_FOLDER ENVELOPE_FOLDER",
+                       lambda f: document(collect(f[0]), collect_envelope(f[1])),
+                       ("misses listed", "every row met"))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mismatch_corners import CollectError, figure, first_error, read_text, sample_folders  # noqa: E402
+from mismatch_corners import (CollectError, figure, first_error, read_text, sample_folders,  # noqa: E402
+                              write_table)
 
 FIGURES = ["drift_20ms_mv", "drift_mv", "drift_change_mv", "residual_mv", "code"]
 
@@ -81,18 +82,9 @@ def document(rows):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: drift_table.py OUTPUT.md NOMINAL_FOLDER SAMPLES_FOLDER", file=sys.stderr)
-        return 2
-    try:
-        text, failing = document(nominal_runs(argv[2]) + sample_runs(argv[3]))
-    except CollectError as exc:
-        print(f"drift_table.py: error: {exc}", file=sys.stderr)
-        return 2
-    with open(argv[1], "w") as handle:
-        handle.write(text)
-    print(f"{argv[1]}: {'failed runs listed' if failing else 'every run converged'}")
-    return 1 if failing else 0
+    return write_table(argv, "OUTPUT.md NOMINAL_FOLDER SAMPLES_FOLDER",
+                       lambda f: document(nominal_runs(f[0]) + sample_runs(f[1])),
+                       ("failed runs listed", "every run converged"))
 
 
 if __name__ == "__main__":

@@ -176,6 +176,25 @@ def document(cases, bounds):
     return "\n".join(lines) + "\n"
 
 
+def write_table(argv, usage, build, summaries):
+    """The main of a table script: argv is [script, OUTPUT.md, folder, ...] with as many folders as
+    usage names; build(folders) gives (text, failing). Exit 2 on a usage or collect error (no table),
+    1 when the table lists a failure, else 0. summaries: (when failing, when not)."""
+    script = os.path.basename(argv[0])
+    if len(argv) != len(usage.split()) + 1:
+        print(f"usage: {script} {usage}", file=sys.stderr)
+        return 2
+    try:
+        text, failing = build(argv[2:])
+    except CollectError as exc:
+        print(f"{script}: error: {exc}", file=sys.stderr)
+        return 2
+    with open(argv[1], "w") as handle:
+        handle.write(text)
+    print(f"{argv[1]}: {summaries[0] if failing else summaries[1]}")
+    return 1 if failing else 0
+
+
 def main(argv):
     if len(argv) < 5 or (len(argv) - 2) % 3:
         print("usage: mismatch_corners.py OUTPUT.md LABEL FOLDER OPTIONS [LABEL FOLDER OPTIONS ...]",

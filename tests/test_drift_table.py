@@ -65,3 +65,16 @@ def test_a_garbled_figure_fails(tmp_path):
     (nominal / "spec" / "drift" / "tt" / "run.log").write_text(LOG.format(d20="0.1", d1="abc"))
     with pytest.raises(CollectError, match="not a number"):
         drift_table.nominal_runs(nominal)
+
+
+def test_main_exit_status_and_output(tmp_path):
+    out = tmp_path / "drift.md"
+    assert drift_table.main(["drift_table.py", str(out)]) == 2
+    assert drift_table.main(["drift_table.py", str(out), str(tmp_path / "none"), str(tmp_path / "none")]) == 2
+    assert not out.exists()
+    nominal, samples = make(tmp_path, ["0.001"] * 10)
+    assert drift_table.main(["drift_table.py", str(out), str(nominal), str(samples)]) == 0
+    assert "Every run converged" in out.read_text()
+    (samples / "spec" / "drift" / "tt_sample_2" / "run.log").write_text("Error: timestep too small\n")
+    assert drift_table.main(["drift_table.py", str(out), str(nominal), str(samples)]) == 1
+    assert "failed: Error: timestep too small" in out.read_text()
