@@ -25,10 +25,10 @@ layout: $(VENV)/ok
 
 # The drawn cells as small PNGs for the docs, in the kit's layer colours.
 layout-png: layout
-	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/trim_dac.gds -rd png=docs/layout_trim_dac.png
-	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/comparator.gds -rd png=docs/layout_comparator.png
-	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/replica_bias.gds -rd png=docs/layout_replica_bias.png
-	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/core.gds -rd png=docs/layout_core.png
+	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/trim_dac.gds -rd png=doc/layout_trim_dac.png
+	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/comparator.gds -rd png=doc/layout_comparator.png
+	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/replica_bias.gds -rd png=doc/layout_replica_bias.png
+	klayout -zz -r layout/png.py -rd gds=$(BUILD)/layout/core.gds -rd png=doc/layout_core.png
 
 $(VENV)/ok: requirements.txt
 	python3 -m venv $(VENV)
@@ -74,7 +74,7 @@ demo: all
 	$(PYTHON) benches/plot_pattern.py build/signoff/slicer.sim.pattern/spec/pattern/tt $(BUILD)/demo/pattern.png
 
 # Calibration and pattern with the ten mismatch samples at the slow and fast corners and two fast
-# crossings (design review R16), outside CI; docs/mismatch-corners.md is made from the runs. A case
+# crossings (design review R16), outside CI; doc/mismatch-corners.md is made from the runs. A case
 # that fails still leaves its runs for the table, which lists every failing sample.
 MISMATCH := $(BUILD)/mismatch
 mismatch-corners: all
@@ -82,7 +82,7 @@ mismatch-corners: all
 	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --samples 10 -j $(JOBS) --out $(MISMATCH)/ff_1v98_70c
 	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --at vdd=1.62 --samples 10 -j $(JOBS) --out $(MISMATCH)/ff_1v62_70c
 	-signoff sim signoff/slicer.toml cal pattern --corner ff_1v98_70c --at temp=0 --samples 10 -j $(JOBS) --out $(MISMATCH)/ff_1v98_0c
-	$(PYTHON) benches/mismatch_corners.py docs/mismatch-corners.md \
+	$(PYTHON) benches/mismatch_corners.py doc/mismatch-corners.md \
 	  ss_1v62_0c $(MISMATCH)/ss_1v62_0c "--corner ss_1v62_0c" \
 	  ff_1v98_70c $(MISMATCH)/ff_1v98_70c "--corner ff_1v98_70c" \
 	  "ff 1.62 V 70 C" $(MISMATCH)/ff_1v62_70c "--corner ff_1v98_70c --at vdd=1.62" \
@@ -90,7 +90,7 @@ mismatch-corners: all
 
 # Each block's shortest bench once at the five crossings of benches/crossings/corners.toml (the drawn
 # core extracted), outside CI; cmp_switch with its row's ten samples. Then the envelope case (design review
-# R10) with the ten samples at tt. docs/crossings.md is made from the runs; a failing case still
+# R10) with the ten samples at tt. doc/crossings.md is made from the runs; a failing case still
 # leaves its runs, and the table lists it.
 CROSSINGS := $(BUILD)/crossings
 CROSS_CORNERS := ss_1v62_70c ff_1v62_70c ff_1v98_0c tt_rc_high tt_rc_low
@@ -102,15 +102,15 @@ crossings: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 	-for b in $(CROSS_CORE); do for c in $(CROSS_CORNERS); do echo "core $$b $$c $$([ $$b = cmp_switch ] && echo 10 || echo 0)"; done; done >> $(BUILD)/crossings.jobs
 	-xargs -P $(JOBS) -L 1 sh -c 'signoff sim benches/crossings/$$0.toml $$1 --corner $$2 --samples $$3 -j 1 --out $(CROSSINGS)/runs/$$1/$$2 > /dev/null 2>&1' < $(BUILD)/crossings.jobs
 	-signoff sim signoff/slicer.toml cal cal_envelope --corner tt --samples 10 -j $(JOBS) --out $(CROSSINGS)/envelope
-	$(PYTHON) benches/crossings.py docs/crossings.md $(CROSSINGS)/runs $(CROSSINGS)/envelope
+	$(PYTHON) benches/crossings.py doc/crossings.md $(CROSSINGS)/runs $(CROSSINGS)/envelope
 
 # The calibrated state held 1 s with gmin 1e-15 (design review R7, R22) at tt and ff_1v98_70c, and
-# with the ten samples at tt, outside CI; docs/drift.md is made from the runs.
+# with the ten samples at tt, outside CI; doc/drift.md is made from the runs.
 DRIFT := $(BUILD)/drift
 drift: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 	-signoff sim signoff/slicer.toml drift --corner tt,ff_1v98_70c --samples 0 -j $(JOBS) --out $(DRIFT)/nominal
 	-signoff sim signoff/slicer.toml drift --corner tt --samples 10 -j $(JOBS) --out $(DRIFT)/samples
-	$(PYTHON) benches/drift_table.py docs/drift.md $(DRIFT)/nominal $(DRIFT)/samples
+	$(PYTHON) benches/drift_table.py doc/drift.md $(DRIFT)/nominal $(DRIFT)/samples
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
 sizing: $(VENV)/ok

@@ -17,7 +17,7 @@
 * corners. Cf is one unit shrunk to 8.43 x 8.43 um (147.2 fF tt): the 2 to 3 fF of the
 * pseudo-resistor's and reset switch's junction and gate capacitance, which sit across Cf (their
 * wells are the outputs), bring it back to about 150 fF, and the closed-loop gain to 19.6 to 19.8
-* with the OTA's finite loop gain (65 at 10 Hz in RUN, tt) (docs/failures/gain-cf-parasitics.md).
+* with the OTA's finite loop gain (65 at 10 Hz in RUN, tt) (doc/failures/gain-cf-parasitics.md).
 *
 * No biased junction on XP/XN (finding R7): the pseudo-resistors and reset switches are PMOS whose
 * n-wells are their own side's output (XP side -> OUTN, XN side -> OUTP), so the p+ junction on XP
@@ -105,7 +105,7 @@ XISP SHB CAL_SHORT VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 
 * ---- series switches INP -> AP, INN -> AN: transmission gates (finding R4), closed in RUN.
 * nfet_01v8_lvt W=4 L=0.15 (gate SHB) and pfet_01v8_lvt W=4 L=0.35 (gate CAL_SHORT, n-well VDD).
 * An nfet_01v8_lvt alone (W=1) measured 23 kOhm at ss, 8 % of the detector's 300 kOhm: it cost the
-* bandwidth from the source (docs/failures/gain-series-switch-ss.md).
+* bandwidth from the source (doc/failures/gain-series-switch-ss.md).
 * headroom ss: n side VGS 0.81 V against VT 0.77 V (VSB 0.81 V): 3.1 kOhm; p side |VGS| 0.81 V
 * against |VT| 0.64 V: 9.3 kOhm; together 2.3 kOhm (op), 0.8 % of 300 kOhm.
 XSSPN INP SHB AP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -39,7 +39,7 @@
 *
 * Start-up: in START the reset switches join XP to OUTN and XN to OUTP, so a state with both outputs
 * and both inputs at 0 V holds the pair off, the loads pull D1/D2 to VDD and the second stage off:
-* a latch (seen in the first operating point; docs/failures/ota-startup-lockup.md). The kickers
+* a latch (seen in the first operating point; doc/failures/ota-startup-lockup.md). The kickers
 * XMK1/XMK2 (gates at VREF, sharing the pair's tail and drains) take the whole tail current when the
 * inputs fall well below VREF, so D1/D2 are then pulled down by 1 uA against the 0.8 uA of fixed load
 * (XML units) while the CMFB's part (XM3/XM4) is off: the second stage turns on and the outputs rise.
@@ -97,7 +97,7 @@ XML2D D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.5
 * CMFB-controlled loads: one CMFB mirror unit each (pfet_01v8_lvt W=1.54 L=1, gm/ID 15 /V: id/W
 * 0.13 uA/um -> 0.2 uA; gm/gds 69, |VGS| 0.444 V; ss 0.585 V, ff 0.276 V), 1:1 with XMC3.
 * A unit, not a wider device: the lvt models are binned in W, and a 2:1 pair of unequal widths
-* mirrored 1.5:1 (docs/failures/ota-cmfb-mirror.md).
+* mirrored 1.5:1 (doc/failures/ota-cmfb-mirror.md).
 * headroom ss: |VDS| 0.61 V against VDSsat 0.07 V
 XM3 D1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
 XM4 D2 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
@@ -154,7 +154,7 @@ XMCT1 CTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=
 XMCT2 CTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * diode loads: the CMFB mirror unit (pfet_01v8_lvt W=1.54 L=1, 0.2 uA at gm/ID 15 /V); XMC3's gate
 * drives XM3/XM4; XMC4 keeps XMC2's drain at the same voltage as XMC1's (balanced pair). L=1, not 2:
-* the gates of XMC3 + XM3 + XM4 make the CMFB's internal pole (docs/failures/ota-cmfb-pole.md).
+* the gates of XMC3 + XM3 + XM4 make the CMFB's internal pole (doc/failures/ota-cmfb-pole.md).
 * headroom ss: |VDS| = |VGS| 0.57 to 0.59 V, which leaves XMC1/XMC2 0.72 V
 XMC3 CMC CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
 XMC4 CMR CMR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66

@@ -24,7 +24,7 @@ trim, part 1: the comparator's first-stage current and the DAC's current at each
 * 790 us, the code again 0..63 from 400 us. Each code holds 6 us: the DAC's cascode sources (TPS,
 * TNS) settle on the current of their side, 2 nA at the ends of the range.  (.dc sweeps were tried first: under signoff's start-up file,
 * ngbehavior=hsa, every point needed gmin stepping and a run took many minutes;
-* docs/failures/trim-bench-dc.md.)
+* doc/failures/trim-bench-dc.md.)
 * Writes trim_cmp.txt (wrdata: time vd, time d1, time d2, time c2, c2 the DAC's net common-mode
 * current out of TP and TN, which its pfet sources make zero by design, finding R1) and prints
 * "fig dac_ua" (the DAC block's mean supply current).

@@ -1,5 +1,5 @@
 """Renders a drawn cell to a PNG with the kit's layer colours.
-Run: klayout -zz -r layout/png.py -rd gds=build/layout/trim_dac.gds -rd png=docs/layout_trim_dac.png"""
+Run: klayout -zz -r layout/png.py -rd gds=build/layout/trim_dac.gds -rd png=doc/layout_trim_dac.png"""
 
 import os
 

@@ -67,28 +67,28 @@ present OUT toggles on noise: the toggle rate is not estimated yet (datasheet, p
 and replica loop benches carry the comparator itself as the stage's load.
 
 Outside CI, with their tables committed: `make mismatch-corners` (cal and pattern with the ten
-samples at the fast and slow corners, docs/mismatch-corners.md), `make crossings` (each block's
+samples at the fast and slow corners, doc/mismatch-corners.md), `make crossings` (each block's
 shortest bench at five crossings of the specification's ranges, and the envelope case of design
-review R10 with ten samples, docs/crossings.md) and `make drift` (the calibrated state held 1 s with
-gmin 1e-15, design review R7, docs/drift.md). On the extracted core all 40 samples of
+review R10 with ten samples, doc/crossings.md) and `make drift` (the calibrated state held 1 s with
+gmin 1e-15, design review R7, doc/drift.md). On the extracted core all 40 samples of
 mismatch-corners calibrate (residual -0.075 to +0.002 mV) and slice 16 of 16 chips; every row of the
 55 crossing runs is met; a +-20 mV envelope through the calibration moves the residual by at most
-0.005 mV in the ten samples; the drift over the 1 s hold is at most 0.013 mV. docs/review.md holds
+0.005 mV in the ten samples; the drift over the 1 s hold is at most 0.013 mV. doc/review.md holds
 the review table.
 
-![OUT against the input envelope at tt](docs/pattern_tt.png)
+![OUT against the input envelope at tt](doc/pattern_tt.png)
 
-docs/pattern_tt.png: the pattern bench at tt (extracted core), plotted by benches/plot_pattern.py
+doc/pattern_tt.png: the pattern bench at tt (extracted core), plotted by benches/plot_pattern.py
 from `signoff sim signoff/slicer.toml pattern --corner tt` (make demo writes the same plot to
 build/demo): calibration to 140 us, then the 16 chips, each window shaded green where OUT holds the
 right level.
 
-![The drawn core](docs/layout_core.png)
+![The drawn core](doc/layout_core.png)
 
-docs/layout_core.png: the core's floorplan (layout/floorplan.py, made by `make layout-png`), the
+doc/layout_core.png: the core's floorplan (layout/floorplan.py, made by `make layout-png`), the
 comparator at the lower left, the replica bias above it and the trim DAC to the right, with the runs
 between them whose lengths size the wire estimates of analog/slicer_analog.sp. Each cell alone:
-docs/layout_comparator.png, docs/layout_replica_bias.png, docs/layout_trim_dac.png.
+doc/layout_comparator.png, doc/layout_replica_bias.png, doc/layout_trim_dac.png.
 
 | Cell | Size | Matched groups |
 |---|---|---|
@@ -112,10 +112,10 @@ Both make their own set-up: the Python packages that the project imports (requir
 a venv in build/venv on first use, and `make all` draws the core into build/layout (GDS, never
 committed). `.ci/run` adds the apt packages (after `apt-get update`), builds everything from source
 with `make all`, prints signoff/pending and runs `make test`. Also: `make layout` (the core's GDS
-and its floorplan), `make layout-png` (the layout PNGs in docs/), `make rtl-test` (the Icarus test of
+and its floorplan), `make layout-png` (the layout PNGs in doc/), `make rtl-test` (the Icarus test of
 the logic alone), `make regenerate` (the generated netlist and pattern source), `make sizing` (the
 gm/ID and delay tables, a few minutes), and the runs outside CI `make mismatch-corners`,
-`make crossings` and `make drift` (each some minutes on JOBS=4 cores; each writes its table in docs/).
+`make crossings` and `make drift` (each some minutes on JOBS=4 cores; each writes its table in doc/).
 
 The project needs **`signoff`**, its sign-off command (`signoff help`): it runs the benches at the
 three corners and ten fixed-seed mismatch samples, checks the drawn cells (DRC, LVS, extraction)
@@ -137,7 +137,7 @@ everything that failed stands in signoff/pending.
               locked limits copies, pending
     tests/    unit tests of the project's own code; tests/cases holds inputs written here,
               tests/faults the planted faults
-    docs/     review.md (the review table), failures/ (one note per design failure met), the tables
+    doc/     review.md (the review table), failures/ (one note per design failure met), the tables
               of the runs outside CI, the PNGs
 
 Ports added to the architecture's list, each explained in its block: the OTA's CMSP/CMSN (the CMFB

@@ -16,4 +16,4 @@ late and mismatch pushed it past the chip checker's window.
 as the pull-down and the other through a pfet mirror as the pull-up, so S2 is driven by two current
 sources that each reach their rail when the other side is off. The Schmitt then sees a rail at rest
 and its thresholds lie well inside the swing. The same bench on the new circuit gives hyst_mv at all
-three corners and in all 30 samples (docs/mismatch-corners.md has cal and pattern with the samples).
+three corners and in all 30 samples (doc/mismatch-corners.md has cal and pattern with the samples).

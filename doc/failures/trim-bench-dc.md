@@ -10,7 +10,7 @@ operating point (for the .ac gain) landed in a wrong state (gain -0.1 to -0.0006
 benches/trim.py rejected.
 
 **Cause:** the chain's operating point in RUN rests on the pseudo-resistors alone and is fragile
-(docs/failures/ota-op-convergence.md); a high-gain servo around the comparator makes each point's
+(doc/failures/ota-op-convergence.md); a high-gain servo around the comparator makes each point's
 Newton solve hard where the bits switch.
 
 **Fix:** the bench is a command bench (benches/trim.py) running two decks in parallel on the
