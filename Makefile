@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 4
 
 .PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout layout-png \
-        mismatch-corners crossings drift
+        mismatch-corners crossings drift cal-shift
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 
@@ -111,6 +111,13 @@ drift: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 	-signoff sim signoff/slicer.toml drift --corner tt,ff_1v98_70c --samples 0 -j $(JOBS) --out $(DRIFT)/nominal
 	-signoff sim signoff/slicer.toml drift --corner tt --samples 10 -j $(JOBS) --out $(DRIFT)/samples
 	$(PYTHON) benches/drift_table.py doc/drift.md $(DRIFT)/nominal $(DRIFT)/samples
+
+# The residual after calibration when VDD moves across its range and at 0 and 70 C with the code
+# held (design review R17), with the ten samples at tt, outside CI; doc/cal_shift.md is made from the runs.
+CAL_SHIFT := $(BUILD)/cal_shift
+cal-shift: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
+	-signoff sim signoff/slicer.toml cal_shift --corner tt --samples 10 -j $(JOBS) --out $(CAL_SHIFT)
+	$(PYTHON) benches/cal_shift_table.py doc/cal_shift.md $(CAL_SHIFT)
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
 sizing: $(VENV)/ok

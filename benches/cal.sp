@@ -10,7 +10,7 @@ cal: calibration from a supply ramp with the logic in the loop, then the residua
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param clock_pulses=0
 .include chain_fixture.inc
-.include test_mode_off.inc
+.include chain_static.inc
 vpat vpat 0 pwl(0 0 150u 0 151u -1m 165u -1m 166u 1m 180u 1m 181u -1m 195u -1m 245u 1m 250u 1m 300u -1m)
 .options method=gear
 .control

@@ -10,7 +10,7 @@ cal_envelope: calibration with a +-20 mV envelope present at the input (design r
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param clock_pulses=0
 .include chain_fixture.inc
-.include test_mode_off.inc
+.include chain_static.inc
 vramp r 0 pwl(0 0 170u 0 171u -1m 215u -1m 265u 1m 270u 1m 320u -1m)
 bpat vpat 0 v = (time < 160e-6 ? 0.02 * sin(2 * pi * 12.5e3 * time) : 0) + v(r)
 .control

@@ -13,7 +13,7 @@ drift: the calibrated state held 1 s at zero input with gmin at 1e-15 (design re
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param clock_pulses=150
 .include chain_fixture.inc
-.include test_mode_off.inc
+.include chain_static.inc
 .options gmin=1e-15
 vpat vpat 0 pwl(0 0 1 0 1.000001 -1m 1.000015 -1m 1.000016 1m 1.00003 1m 1.000031 -1m 1.000045 -1m 1.000095 1m 1.0001 1m 1.00015 -1m)
 * time marks: breakpoints every 0.1 us through the final measurement, which the 50 us step limit of

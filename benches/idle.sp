@@ -6,7 +6,7 @@ idle: supply current after calibration, the logic's clock stopped by the logic i
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param clock_pulses=0
 .include chain_fixture.inc
-.include test_mode_off.inc
+.include chain_static.inc
 vpat vpat 0 pwl(0 0 175u 0 176u 0.1m 200u 0.1m 201u -0.1m 230u -0.1m)
 .options method=gear
 .control

@@ -6,7 +6,7 @@ pattern: the Manchester envelope pattern at a 2 mV step, sliced after calibratio
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param clock_pulses=0
 .include chain_fixture.inc
-.include test_mode_off.inc
+.include chain_static.inc
 .include pattern_src.inc
 .options method=gear
 .control

@@ -1,8 +1,0 @@
-* Test mode off: TRIM_OVR and TRIM_IN low.
-vovr ovr 0 0
-vti5 ti5 0 0
-vti4 ti4 0 0
-vti3 ti3 0 0
-vti2 ti2 0 0
-vti1 ti1 0 0
-vti0 ti0 0 0
