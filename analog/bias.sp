@@ -1,30 +1,3 @@
-* bias: reference mirror of gwaro-slicer (hand-written).
-*
-* IBIAS takes the 200 nA reference from the bench into the NMOS diode XMN1, whose gate is VBN.
-* The mirror XMN2 copies it (1:1) out of the PMOS diode XMP1, whose gate is VBP.  Every consumer
-* mirrors from VBN or VBP with repeats of the same W=2 L=2 unit (ratio <= 10 per mirror), so a
-* consumer unit carries 200 nA at every corner.  Current: 0.2 uA reference (into IBIAS, from the
-* bench) + 0.2 uA through XMP1/XMN2 = 0.4 uA of the 0.8 uA budget; no intermediate branch is
-* needed, since every consumer ratio fits within 10 from 200 nA.
-* Nothing here is self-biased: VBN and VBP follow the supply as soon as IBIAS flows, so there is no
-* zero-current state to escape (no start-up circuit).  Start-up is bounded by charging the two
-* decoupling caps and the consumers' gates.
-*
-* Sizes from the gm/ID tables (sizing/tables, W = 2 um, |VDS| = 0.9 V), at 200 nA = 0.1 uA/um:
-*   nfet_01v8 L=2:  gm/ID 21.7 /V, VGS 0.556 V (tt); 23.3 /V, 0.596 V (ss 0 C); 19.5 /V, 0.504 V (ff 70 C)
-*   pfet_01v8 L=2:  gm/ID 15.7 /V, |VGS| 1.029 V (tt); 16.9 /V, 1.087 V (ss 0 C); 14.2 /V, 0.944 V (ff 70 C)
-* L = 2 um for gm/gds = 167 (nfet) and 1100 (pfet): a 0.2 V drain difference moves a consumer
-* unit by about 2.6 % (nfet), 0.3 % (pfet); W = 2 um for area 4 um2 (mismatch of the unit).
-*
-* Headroom, ss 1.62 V 0 C (worst: the pfet diode is largest there):
-*   XMN1 diode: VDS = VGS = 0.60 V > VDSsat ~ 2/(gm/ID) = 0.09 V. The bench source into IBIAS
-*               keeps 1.62 - 0.60 = 1.02 V of compliance.
-*   XMN2:       VDS = VDD - |VGS(XMP1)| = 1.62 - 1.09 = 0.53 V > 0.09 V: 0.44 V margin.
-*   XMP1 diode: |VDS| = |VGS| = 1.09 V > VDSsat ~ 2/(gm/ID) = 0.12 V.
-*   Consumers:  an nfet unit needs VDS >= 0.09 V above VSS; a pfet unit needs |VDS| >= 0.12 V
-*               below VDD (their own headroom lines).
-*
-* Ports (order fixed by the architecture, Blocks table): VDD VSS IBIAS VBN VBP
 .subckt bias VDD VSS IBIAS VBN VBP
 * reference diode: nfet_01v8 W=2 L=2, 200 nA = 0.1 uA/um, gm/ID 21.7 /V (tt), the unit that
 * every VBN consumer repeats (interface of the architecture)

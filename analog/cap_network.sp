@@ -1,39 +1,3 @@
-* cap_network: input capacitors, feedback capacitors, pseudo-resistors, reset and input-short
-* switches of the gwaro-slicer gain stage (hand-written).
-*
-* Function (architecture, sections 1, 3 and 5): Cin 3 pF from each input to the OTA's input node
-* (INP -> AP -> Cin -> XP), Cf 150 fF from each output back to the opposite input node (OUTN -> XP,
-* OUTP -> XN: the stage gives V(OUTP) - V(OUTN) = +Cin/Cf (V(INP) - V(INN)) with the OTA's +A), a
-* diode-connected PMOS pseudo-resistor across each Cf, a PMOS reset switch across each Cf closed
-* while CAL_RESET = 1, and the input-short network of finding R10, closed while CAL_SHORT = 1.
-* Ports: VDD VSS INP INN XP XN OUTP OUTN CAL_SHORT CAL_RESET. Current: leakage only (two inverters).
-*
-* Capacitors (cap_mim_m3_1). The kit's model is C = 2 fF/um2 x (W + dw) x (L + dw) with dw =
-* 0.15 um (0.245 um and 2.23 fF/um2 at caps high, 0.055 um and 1.78 fF/um2 at caps low): an area
-* density and a width bias, no perimeter term and no bottom-plate parasitic. c0 is the top plate
-* (capm), c1 the bottom plate (metal 3): the bottom plate goes on the driven node (AP, OUTP/OUTN),
-* the top plate on XP/XN. Cin is 20 unit capacitors of 8.51 x 8.51 um (150.0 fF tt, 170.9 fF ss,
-* 130.6 fF ff each) per side, so that Cin/Cf is a ratio of like units and keeps to 0.03 % over the
-* corners. Cf is one unit shrunk to 8.43 x 8.43 um (147.2 fF tt): the 2 to 3 fF of the
-* pseudo-resistor's and reset switch's junction and gate capacitance, which sit across Cf (their
-* wells are the outputs), bring it back to about 150 fF, and the closed-loop gain to 19.6 to 19.8
-* with the OTA's finite loop gain (65 at 10 Hz in RUN, tt) (doc/failures/gain-cf-parasitics.md).
-*
-* No biased junction on XP/XN (finding R7): the pseudo-resistors and reset switches are PMOS whose
-* n-wells are their own side's output (XP side -> OUTN, XN side -> OUTP), so the p+ junction on XP
-* sits at V(XP) - V(OUTN) = 0 V at the stored state. The input-short and series switches touch
-* only INP/INN/AP/AN/CMX, nodes held by the detector's 300 kOhm, where a junction's leakage is
-* harmless.
-*
-* Input short (finding R10). CAL_SHORT = 1: the series switches INP -> AP and INN -> AN open, and
-* INP, INN, AP, AN all join CMX. The envelope's current then runs INP -> CMX -> INN through the
-* detector's resistances, while AP and AN meet at CMX through switches that carry no current: the
-* outer plates sit at the detector's own common mode, at one potential whatever a +-20 mV envelope
-* does, and do not step at release. CAL_SHORT = 0: the series switches close, the shunts open.
-*
-* Headroom lines are for ss_1v62_0c (1.62 V, 0 C; mid-rail 0.81 V), from the START and RUN
-* operating points of benches/ota_loop.sp at that corner (resistances = 1/gds there).
-*
 .subckt cap_network VDD VSS INP INN XP XN OUTP OUTN CAL_SHORT CAL_RESET
 * ---- Cin: 20 units per side, top plate (c0) on XP/XN, bottom plate (c1) on AP/AN
 XCIP1 XP AP sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
@@ -76,7 +40,7 @@ XCIN17 XN AN sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 XCIN18 XN AN sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 XCIN19 XN AN sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 XCIN20 XN AN sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
-* ---- Cf: one unit shrunk for the parasitics across it (see the header), top plate on XP/XN
+* ---- Cf: one unit shrunk for the 2 to 3 fF of switch parasitics across it, top plate on XP/XN
 XCFP XP OUTN sky130_fd_pr__cap_mim_m3_1 W=8.43 L=8.43
 XCFN XN OUTP sky130_fd_pr__cap_mim_m3_1 W=8.43 L=8.43
 * ---- pseudo-resistors: pfet_01v8 (not lvt) W=0.42 L=0.5, gate and drain on XP, source and n-well

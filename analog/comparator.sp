@@ -1,4 +1,3 @@
-* comparator: the fully differential inverter-based comparator of gwaro-slicer (hand-written).
 * Ports added to the architecture's list: VREF, the target of the first stage's CM loop (gates only);
 * CMSP and CMSN, the gates of that loop's sense pair, which the level above ties to TP and TN and the
 * cmp_cm_loop bench opens.

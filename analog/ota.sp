@@ -1,63 +1,5 @@
-* ota: fully differential two-stage Miller OTA of the gwaro-slicer gain stage (hand-written).
-*
-* Function (architecture, sections 1 and 3): NMOS-input first stage (nfet_01v8_lvt pair, PMOS loads),
-* PMOS common-source second stage, Miller capacitor with a nulling resistor (res_high_po) on each
-* side, resistive-sense common-mode feedback to VREF, and HOLD compensation for the START phase.
-* Sign: V(OUTP) - V(OUTN) = +A (V(XP) - V(XN)): XP -> M1 -> D1 -> M5 -> OUTP (two inversions).
-*
-* Ports: VDD VSS XP XN OUTP OUTN VREF VBN VBP HOLD CMSP CMSN
-*   CMSP, CMSN are added to the architecture's list (its Blocks table allows a block to add a port):
-*   they are the CMFB's sense inputs, the far ends of the sense resistors. gain_stage ties CMSP to
-*   OUTP and CMSN to OUTN; the loop benches tie them to the nets beyond the break, so that a break at
-*   the OTA's outputs opens the CMFB loop as well as the differential one (benches/cm_loop.sp).
-*   VREF drives gates only (XMC2, XMK1, XMK2). HOLD = VDD in START and the first cycles of RELEASE.
-*
-* Current (all from bias units of 200 nA, W=2 L=2, ratio <= 10 per mirror): tail 10 units (2.0 uA),
-* second stage 4 + 4 units (1.6 uA), CMFB tail 2 units (0.4 uA): 4.0 uA nominal of the 4.5 uA
-* budget; measured by benches/ota_loop.sp (ota_ua): 4.03 uA tt, 3.94 uA ss_1v62_0c, 4.11 uA
-* ff_1v98_70c (the sinks run at VDS ~ VDD/2 against the bias diode's 0.5 V).
-*
-* Compensation. RUN: Cc = 0.18 pF (XCC, 2 fF/um2 x (9.34 + 0.15)^2 um2), gm1 = 24.6 uA/V (tt op):
-* GBW = gm1 / (2 pi Cc) = 21.8 MHz; measured in place (|A| x f at 300 kHz) 20.5 MHz tt, 18.8 MHz ss
-* (caps high), 21.5 MHz ff, above the 12.5 MHz of the architecture's bandwidth budget. Rz = 130 kOhm
-* (XRZ) against 1/gm2 = 79 kOhm tt, 75 kOhm ss (Rz 141k), 85 kOhm ff (Rz 117k): Rz > 1/gm2 at every
-* corner, the zero in the left half plane (at 17 MHz in RUN, tt).
-* START: HOLD ADDS compensation. The choice: 6 pF per side (XCH, cap_mim_m3_1 54.6 x 54.6 um) is
-* switched in parallel with Cc, in series with the same Rz, by an nfet_01v8_lvt switch at the
-* output. Reason: the first-stage currents, and so the input pair's offset, are the same in START
-* (where the reset stores it) and RUN, so HOLD changes no offset (design review, finding R6); cutting
-* the first-stage current instead would leave about 0.35 to 0.4 mV sigma unstored, a large part of the
-* +-2.2 mV trim range. The cost is area, about 6000 um2 of MIM. (Cc + Ch) / Cc = 34 against the
-* architecture's >= 15x (read as the cut of the unity-feedback crossover that the GBW sets): the START
-* crossover falls from the 19 to 22 MHz GBW to 0.52 to 0.71 MHz measured, 26x to 41x (ota_loop
-* fc_start_khz). Without HOLD the START loop, limited by its second pole, crosses near 3 MHz with
-* 12 to 36 deg of margin (scratch run), so the measured crossover moves 3.9x to 6x. Rz in
-* series with Ch puts a zero near 1/(2 pi (Cc + Ch) (Rz - 1/gm2)) = 0.5 MHz (tt), which cancels the
-* START second pole gm2 / (2 pi 3.2 pF) = 0.63 MHz: START PM 91 deg tt, 101 ss, 78 ff.
-* Charge injection of the HOLD switch at release goes into the compensation network only; XP/XN keep
-* their charge (they are joined to Cin, Cf and gates only), so it leaves no offset once settled.
-*
-* Start-up: in START the reset switches join XP to OUTN and XN to OUTP, so a state with both outputs
-* and both inputs at 0 V holds the pair off, the loads pull D1/D2 to VDD and the second stage off:
-* a latch (seen in the first operating point; doc/failures/ota-startup-lockup.md). The kickers
-* XMK1/XMK2 (gates at VREF, sharing the pair's tail and drains) take the whole tail current when the
-* inputs fall well below VREF, so D1/D2 are then pulled down by 1 uA against the 0.8 uA of fixed load
-* (XML units) while the CMFB's part (XM3/XM4) is off: the second stage turns on and the outputs rise.
-* At the operating point each kicker carries 2.3 % of the tail (W 1 against 33.6).
-*
-* CMFB: 4 MOhm res_high_po sense resistors (W=0.35, 325 Ohm/sq, 12300 squares; above the 1 MOhm of
-* finding R15) with 150 fF MIM bypass caps across each (the resistor's own 0.15 pF to substrate,
-* which the kit model puts half at each end, cannot then make a pole: the divider is capacitive above
-* 0.2 MHz). VCMS drives XMC1 against VREF on XMC2; XMC3 mirrors XMC1's current 1:1 into the
-* CMFB-controlled loads XM3/XM4 (0.2 uA of the 1.0 uA per side; the other 0.8 uA is four fixed VBP
-* units). Output common mode: 0.887 V tt (-13 mV from VREF), 0.801 V ss (-9 mV), 0.972 V ff
-* (-18 mV). CM PM (benches/cm_loop.sp): 86/69 deg tt, 87/72 ss, 84/66 ff (START/RUN).
-*
-* Sizes from the gm/ID tables (sizing/tables, W = 2 um, |VDS| = 0.9 V, VSB = 0), values quoted tt
-* unless marked. Headroom lines are for ss_1v62_0c (1.62 V, 0 C; VREF = 0.81 V), from the START and
-* RUN operating points of benches/ota_loop.sp at that corner (VDSsat as the model reports it).
-* Wire loads: none marked inside the block; D1/D2, ZP/ZN and HP/HN are short local nets.
-*
+* Ports added: CMSP and CMSN, the CMFB's sense inputs, so that a loop bench's break at the outputs
+* opens the CM loop too (gain_stage ties them to OUTP and OUTN).
 .subckt ota VDD VSS XP XN OUTP OUTN VREF VBN VBP HOLD CMSP CMSN
 * ---- first stage
 * input pair, nfet_01v8_lvt L=2: gm/ID 25 /V: id/W 0.0297 uA/um -> W=33.6 at 1 uA (gm/gds 104;
@@ -65,7 +7,7 @@
 * headroom ss: VCM 0.80 V, VGS 0.48 V (VT 0.56 V with VSB 0.32 V), VDS 0.69 V against VDSsat 0.04 V
 XM1 D1 XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=33.6 L=2 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78
 XM2 D2 XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=33.6 L=2 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78
-* start-up kickers (see the header), nfet_01v8_lvt W=1 L=1, gate at VREF: 23 nA each at the op (ss)
+* start-up kickers, nfet_01v8_lvt W=1 L=1, gate at VREF: 23 nA each at the op (ss)
 * headroom ss: VDS 0.69 V against VDSsat 0.04 V (same drain and source as the pair)
 XMK1 D1 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK2 D2 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,9 +1,3 @@
-* slicer_analog: the whole analog chain of gwaro-slicer, trim word on pins (a level above the leaves).
-* Instance list only: the decks .include the leaf blocks and analog/gain_stage.sp beside this file.
-* Signs (architecture section 1): V(OUTP)-V(OUTN) = +20 (V(INP)-V(INN)); OUT = 1 when that is above
-* the comparator's trip; a higher trim code raises the trip.
-* Ports: supplies; chain input; VREF = VDD/2 (gates only); IBIAS 200 nA into the pin; OUT (logic);
-* the logic's controls CAL_SHORT CAL_RESET OTA_HOLD (1 = VDD) and the trim word T5 (MSB) .. T0.
 .subckt slicer_analog VDD VSS INP INN VREF IBIAS OUT CAL_SHORT CAL_RESET OTA_HOLD T5 T4 T3 T2 T1 T0
 Xbias  VDD VSS IBIAS VBN VBP bias
 Xgain  VDD VSS INP INN OUTP OUTN VREF VBN VBP CAL_SHORT CAL_RESET OTA_HOLD gain_stage

@@ -1,0 +1,182 @@
+Design review
+=============
+
+One row for each finding of the design reviews: the plan (R1 to R15), the first circuit (R16 to R18)
+and the core and model work before it started (R19 to R23). Severity is **high** where a row of the
+specification fails or the function is lost, **medium** where a figure loses its margin or a check
+could pass a faulty design, and **low** where only cost or run time is at stake. Runs: **CI** is
+``.ci/run`` on a clean clone (``signoff run`` on signoff/slicer.toml and signoff/core.toml), with the
+comparator, replica bias and trim DAC extracted and the other blocks as schematics; **make X** is a
+target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, ff is ff_1v98_70c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - A current-steering trim DAC sinks its full scale from the comparator's first stage, which the
+       replica never sees: both trips sit about 25 mV from VREF, OUT sticks and the search runs to 0
+       or 63.
+     - high
+     - The DAC is common-mode neutral: pfet sources put half the full scale into each of TP and TN,
+       and the comparator's first stage has its own common-mode loop.
+     - trim bench dac_cm0_na to dac_cm63_na: -1.5 to -2.0 nA at the corners, -5.2 to +4.3 nA in the
+       ten samples; calibrated code 31 at each corner, 26 to 39 in the samples (CI).
+   * - R2
+     - Bandwidth measured from the pins hides the detector's pole (300 kOhm into Cin + Cdet, 133 kHz);
+       from the source a 3.5 MHz GBW gives 73 to 82 kHz at the three corners.
+     - high
+     - Row measured from the Thevenin source; OTA GBW about 20 MHz in RUN (Cc 0.18 pF).
+     - ac bench f3db_khz 120.0, 108.2, 132.8 kHz (tt, ss, ff); ota_loop RUN phase margin 73.3,
+       75.7, 72.6 deg (CI). Planted fault miller_cap_decade (Cc ten times too large) fails the
+       bandwidth row (CI, faults group).
+   * - R3
+     - The chain's sign was fixed nowhere. A wrong pairing still calibrates and passes ac, noise and
+       trim, and shows only as 0 of 16 chips.
+     - high
+     - Signs fixed in the architecture, section 1, and followed in every block.
+     - cal bench fails when OUT does not rise on the up step (OUT rose 1.8 to 2.3 us after it in every
+       run); ac phase at 1 kHz -0.38, -0.45, -0.11 deg (CI).
+   * - R4
+     - At ss_1v62_0c mid-rail is 0.81 V while pfet_01v8 has about 1.05 V of threshold: a PMOS input
+       pair leaves its tail in triode and mid-rail NMOS switches reach megohms.
+     - high
+     - nfet_01v8_lvt OTA input pair, lvt devices in the comparator's mid-rail stages, transmission
+       gates for the input switches; a headroom line for each mid-rail device at ss_1v62_0c.
+     - Every row met at ss_1v62_0c (CI) and at ss 1.62 V 70 C (make crossings, doc/crossings.md).
+   * - R5
+     - In START the OTA in unity feedback drives 3 pF: 6 to 15 deg of phase margin, with the right
+       half-plane zero at the crossover.
+     - high
+     - HOLD adds 6 pF per side of compensation in START; the reset opens while HOLD is on and HOLD
+       falls 2 cycles later; Rz above 1/gm2 at every corner.
+     - ota_loop START phase margin 90.5, 100.5, 76.8 deg (CI).
+   * - R6
+     - If HOLD cut the first stage's current, the offset stored at reset would not be the RUN offset
+       (0.35 to 0.4 mV sigma left unstored).
+     - medium
+     - HOLD adds compensation only; the first stage's currents are the same in START and RUN.
+     - trim bench cover_mv 1.38 to 2.02 mV over the ten samples (CI).
+   * - R7
+     - At 70 C the reset switch's junction on XP/XN leaks 0.1 pA against a pseudo-resistor carrying
+       0.3 fA: the calibrated state drifts by about 0.65 mV sigma over 60 ms to 1 s.
+     - high
+     - No biased junction on XP/XN: reset switch and pseudo-resistors in wells tied to their own
+       side's output.
+     - drift bench (see R22).
+   * - R8
+     - The trim step follows IBIAS while the comparator's gm goes as 1/T, and the injection is
+       tanh-like: 0.085 mV becomes about 0.13 mV at ff_1v98_70c.
+     - high
+     - First stage degenerated (Rd = 2/gm), so the step follows gm/(1 + x) and the poly resistor's
+       corner moves it the other way.
+     - trim bench step_mv 0.070, 0.070, 0.071 mV; 0.065 to 0.078 mV in the ten samples (CI); 0.065 to
+       0.077 mV at the five crossings (make crossings).
+   * - R9
+     - 0.5 uA of trim full scale saturates a starved input inverter: about +-16 usable codes.
+     - medium
+     - Full scale 136 nA (68 nA a side, 0.34 of the degenerated pair's node current).
+     - trim bench range +-2.14 to +-2.17 mV, cover 1.38 mV at the worst of ten samples (CI).
+   * - R10
+     - One shunt switch between INP and INN isolates only by Ron/(Ron + 600 kOhm): a +-20 mV envelope
+       during calibration moves the residual by 0.3 mV or more.
+     - high
+     - Series transmission gates open and INP, INN and both outer plates joined at one node.
+     - cal_envelope against cal, ten samples at tt: at most 0.005 mV (make crossings,
+       doc/crossings.md).
+   * - R11
+     - After calibration the comparator rests at its trip: later stages draw 3 to 5 uA of crowbar
+       current, and OUT toggles about 1e5 times a second on noise.
+     - high
+     - Every comparator stage starved from the replica's controls; a starved Schmitt trigger before
+       OUT; S2 and SCH swing to the rails (R16).
+     - idle bench 6.29 uA, the worst of three inputs (CI). Toggle rate on noise: TOGGLE_RATE.
+   * - R12
+     - The idle bench as first planned never reached the calibrated RUN state (the clock stopped
+       leaves the logic in START).
+     - medium
+     - The idle bench calibrates through DONE with the logic gating its own clock.
+     - idle bench reaches DONE and measures with the clock gated (CI).
+   * - R13
+     - The logic at odd times: EN raised again after DONE is never sampled; an RST_N release near a
+       clock edge splits the flops; decoded controls glitch at START to RELEASE.
+     - high
+     - EN low clears DONE, stops the clock and holds START; RST_N and EN released through a 2-flop
+       synchroniser; controls from flops that reset to 1, 1, 1.
+     - LOGIC_R13
+   * - R14
+     - The 2-flop synchroniser eats 2 us of each 8-cycle settle window, and the first trial has only
+       0.5 LSB of overdrive.
+     - medium
+     - SETTLE 10 with the synchroniser counted inside (118 us in all); the DAC's zero written as
+       between codes 31 and 32.
+     - cal bench time_us 119.5 us at every corner and sample (CI). LOGIC_R14
+   * - R15
+     - Trim steps through the AC-coupled chain need a transient per code (8 to 40 min of CI);
+       multi-megohm CMFB sense resistors carry a pole that threatens pm_cm.
+     - low
+     - Trim steps from the comparator's and the DAC's currents in one slow transient; bypass
+       capacitors across the 4 MOhm sense resistors.
+     - CI wall time in each closing note (CI_TIME); pm_cm at ss 72.3 deg (CI).
+   * - R16
+     - At ff_1v98_70c with mismatch, 5 of 10 samples never see OUT rise: S2 tops out 0.4 V below VDD,
+       the Schmitt rests at 0.53 V and the chain draws 40 to 49 uA at idle.
+     - high
+     - Stage 2 redesigned as a symmetric mirror-output stage, so that S2 and SCH reach both rails;
+       the Schmitt and the output inverter at longer L.
+     - cmp_switch, ten samples at each corner, hyst_mv 0.031 to 0.076 mV (CI, core); make
+       mismatch-corners: all 40 samples calibrate and slice 16 of 16 chips (doc/mismatch-corners.md).
+   * - R17
+     - EN tied to VDD through an RC with a 1 ms supply ramp: the search runs at 1.2 to 1.5 V and the
+       residual moves by up to 0.33 mV once VDD settles.
+     - medium
+     - The README and the datasheet require EN to rise after VDD is within 1.62 to 1.98 V and
+       settled. The residual's shift with supply and temperature after calibration is measured and
+       carried by the model.
+     - CAL_SHIFT
+   * - R18
+     - The comparator's first-stage common-mode loop had no stability bench.
+     - medium
+     - Loop gain broken at the sense gates, with the real loads.
+     - cmp_cm_loop phase margin 78.9, 79.9, 77.7 deg (CI, core).
+   * - R19
+     - In kind analog a listed cell with no layout fails every row that holds it: the four core rows
+       could never pass.
+     - high
+     - core.toml lists only the drawn cells; its benches include the undrawn leaves as schematics.
+     - ``signoff run signoff/core.toml`` measures and meets all four rows (CI).
+   * - R20
+     - Both searches leave the residual within one step of zero, so model_agreement on the residual
+       alone would pass any model, even one with half the gain.
+     - medium
+     - offset_error_mv is the worst difference of three input-referred thresholds: at the
+       calibrated code and with the code forced to 0 and to 63 through TRIM_OVR.
+     - MODEL_R20
+   * - R21
+     - cmp_switch judged on OUT alone passes the R16 defect at nominal ff_1v98_70c; a good hysteresis
+       reads to signoff as a missing unit prefix.
+     - medium
+     - hyst_mv printed only when S2, SCH and OUT cross 10 % and 90 % of VDD on both ramps and the
+       current at both ends is within 1.2 uA; ``as_printed = ["hyst_mv"]``.
+     - cmp_switch prints no hyst_mv for the landed R16 comparator and prints it in all 30 sample runs
+       of the new one (CI, core).
+   * - R22
+     - A 20 ms hold shows only a part of a drift with a 60 ms to 1 s time constant, and ngspice's
+       default gmin relaxes the stored state by itself.
+     - medium
+     - The drift bench holds 1 s with gmin 1e-15; a run that does not converge fails.
+     - make drift: every run converged; drift at 1 s at most 0.0131 mV in the ten samples
+       (doc/drift.md).
+   * - R23
+     - Removing the wire estimates when the cells are drawn leaves the nets between drawn cells with
+       no load (TP/TN is a 60 fF node where 10 fF matters to R18's loop).
+     - medium
+     - Estimates stay at the level above for NCTL, PCTL, TP and TN, sized from the floorplan; only
+       estimates inside a drawn cell go.
+     - tests/test_floorplan.py (make test); replica_margin and comparator_cm_margin met on the
+       extracted cells (CI).
