@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 4
 
 .PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout layout-png \
-        mismatch-corners crossings drift
+        mismatch-corners crossings drift flow
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 
@@ -111,6 +111,11 @@ drift: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 	-signoff sim signoff/slicer.toml drift --corner tt,ff_1v98_70c --samples 0 -j $(JOBS) --out $(DRIFT)/nominal
 	-signoff sim signoff/slicer.toml drift --corner tt --samples 10 -j $(JOBS) --out $(DRIFT)/samples
 	$(PYTHON) benches/drift_table.py docs/drift.md $(DRIFT)/nominal $(DRIFT)/samples
+
+# The stock OpenROAD flow on the logic into build/flow, for looking at the result (CI runs it in the
+# flow bench).
+flow:
+	flow/run.sh $(BUILD)/flow
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
 sizing: $(VENV)/ok
