@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 4
 
 .PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout layout-png \
-        mismatch-corners crossings drift cal-shift
+        mismatch-corners crossings drift cal-shift flow
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 
@@ -118,6 +118,11 @@ CAL_SHIFT := $(BUILD)/cal_shift
 cal-shift: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 	-signoff sim signoff/slicer.toml cal_shift --corner tt --samples 10 -j $(JOBS) --out $(CAL_SHIFT)
 	$(PYTHON) benches/cal_shift_table.py doc/cal_shift.md $(CAL_SHIFT)
+
+# The stock OpenROAD flow on the logic into build/flow, for looking at the result (CI runs it in the
+# flow bench).
+flow:
+	flow/run.sh $(BUILD)/flow
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
 sizing: $(VENV)/ok
