@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # cores for the make targets outside CI (mismatch-corners, crossings, drift)
 JOBS ?= 4
 
-.PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout layout-png \
+.PHONY: all test pytest rtl-test logic-test signoff demo sizing clean check-generated regenerate layout layout-png \
         mismatch-corners crossings drift
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
@@ -57,6 +57,11 @@ rtl-test:
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $(BUILD)/tb_cal_fsm.vvp rtl/tb_cal_fsm.sv rtl/cal_fsm.sv
 	vvp -n $(BUILD)/tb_cal_fsm.vvp
+
+# The cocotb bench of the logic against the model, alone (the logic bench adds the Icarus test).
+# MODEL_PARAMS names the parameter file; without it, model/params/tt.json.
+logic-test: $(VENV)/ok
+	$(PYTHON) benches/logic.py --cocotb-only --dir $(BUILD)/logic
 
 pytest: $(VENV)/ok
 	$(PYTHON) -m pytest -q tests
