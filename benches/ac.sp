@@ -3,8 +3,9 @@ ac: gain and upper -3 dB frequency of the chain in RUN, from the detector's Thev
 * (slicer_analog) in RUN (CAL_SHORT, CAL_RESET, OTA_HOLD at 0), trim at code 32, comparator as the
 * stage's load.  The detector's differential source drives each side through 300 kOhm with 1 pF at
 * the pin ("Design of a Low-Power Baseband Analog Circuit for a Wake-Up Receiver", section 2.2,
-* Table 1).  H(f) = (V(OUTP) - V(OUTN)) / source; the -3 dB frequency is where |H| falls to 0.707 of
-* its value at 1 kHz.  f3db_pin_khz is the same from the pins (V(INP) - V(INN)), as information.
+* Table 1); rdet moves it for the datasheet's curve (--at rdet=150k).  H(f) = (V(OUTP) - V(OUTN)) /
+* source; the -3 dB frequency is where |H| falls to 0.707 of its value at 1 kHz.  f3db_pin_khz is
+* the same from the pins (V(INP) - V(INN)), as information.
 * phase_deg is H's phase at 1 kHz: 0 deg when the chain's sign is right (architecture section 1).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/bias.sp
@@ -16,6 +17,7 @@ ac: gain and upper -3 dB frequency of the chain in RUN, from the detector's Thev
 .include ../analog/gain_stage.sp
 .include ../analog/slicer_analog.sp
 
+.param rdet=300k
 vdd vdd 0 {vdd}
 vref vref 0 {vdd/2}
 iib vdd ibias 200n
@@ -23,8 +25,8 @@ vcm dcm 0 {vdd/2}
 vsig sig 0 dc 0 ac 1
 esp sp dcm sig 0 0.5
 esn sn dcm sig 0 -0.5
-rdp sp inp 300k
-rdn sn inn 300k
+rdp sp inp {rdet}
+rdn sn inn {rdet}
 cdp inp 0 1p
 cdn inn 0 1p
 vk5 k5 0 {vdd}
