@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 4
 
 .PHONY: all test pytest rtl-test logic-test signoff demo sizing clean check-generated regenerate layout layout-png \
-        mismatch-corners crossings drift cal-shift flow
+        mismatch-corners crossings drift cal-shift flow datasheet
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 
@@ -128,6 +128,16 @@ cal-shift: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 # flow bench).
 flow:
 	flow/run.sh $(BUILD)/flow
+
+# The datasheet from the last sign-off run (make signoff or .ci/run: build/signoff/slicer), the runs of
+# make cal-shift and the model; it runs the bandwidth at 150 and 600 kOhm and draws the curves itself.
+DATASHEET := $(BUILD)/datasheet
+datasheet: $(VENV)/ok
+	rm -rf $(DATASHEET)/rdet
+	-signoff sim signoff/slicer.toml ac --corner tt,ss_1v62_0c,ff_1v98_70c --at rdet=150k,600k -j $(JOBS) --out $(DATASHEET)/rdet > /dev/null
+	$(PYTHON) model/plots.py build/signoff/slicer/spec/model/tt/model_params.json doc
+	$(PYTHON) benches/plot_pattern.py build/signoff/slicer/spec/pattern/tt doc/pattern_tt.png
+	$(PYTHON) model/datasheet.py doc/datasheet.md build/signoff/slicer $(DATASHEET)/rdet $(CAL_SHIFT)
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
 sizing: $(VENV)/ok

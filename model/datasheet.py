@@ -1,0 +1,400 @@
+"""Writes doc/datasheet.md from a sign-off run, the runs made for the datasheet and the model.
+
+    python3 model/datasheet.py OUTPUT.md SIGNOFF_FOLDER RDET_FOLDER CAL_SHIFT_FOLDER
+
+SIGNOFF_FOLDER is build/signoff/slicer after `signoff run signoff/slicer.toml` (spec/values.csv and
+each run's log), RDET_FOLDER a `signoff sim signoff/slicer.toml ac --at rdet=150k,600k` run at the
+three corners, CAL_SHIFT_FOLDER the runs of `make cal-shift`. A missing folder, log or figure fails
+(exit 2, no datasheet).
+"""
+
+import csv
+import json
+import os
+import statistics
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+import cal_shift_table  # noqa: E402
+from mismatch_corners import CollectError, figure, read_text, sample_folders  # noqa: E402
+
+from model import params as model_params  # noqa: E402
+from model import slicer  # noqa: E402
+
+CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c"]
+SAMPLES = 10
+RUN = "`signoff run signoff/slicer.toml` (make signoff, as .ci/run runs it)"
+
+
+class DatasheetError(CollectError):
+    """An input the datasheet needs is missing or garbled."""
+
+
+# INPUTS
+
+def read_values(folder):
+    """{row: {where: (value, unit, netlist)}} from the sign-off run's spec/values.csv."""
+    path = os.path.join(folder, "spec", "values.csv")
+    text = read_text(path)
+    rows = {}
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+        raise DatasheetError(f"{path}: unexpected columns {reader.fieldnames}")
+    for line in reader:
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path}: {line['row']} at {line['where']}: {line['value']!r} is not a number") from None
+        rows.setdefault(line["row"], {})[line["where"]] = (value, line["unit"], line["netlist"])
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
+def log_of(run):
+    for name in ("run.log", "command.log"):
+        path = os.path.join(run, name)
+        if os.path.isfile(path):
+            return path
+    raise DatasheetError(f"{run}: no run.log or command.log")
+
+
+def figures(run, names):
+    """The named figures of one run's log; each must be there."""
+    path = log_of(run)
+    text = read_text(path)
+    out = {}
+    for name in names:
+        value = figure(text, name, path)
+        if value is None:
+            raise DatasheetError(f"{path}: no {name}")
+        out[name] = value
+    return out
+
+
+def corner_figures(folder, bench, names, corners=CORNERS):
+    return {c: figures(os.path.join(folder, "spec", bench, c), names) for c in corners}
+
+
+def sample_figures(folder, bench, names):
+    runs = sample_folders(folder, bench, SAMPLES)
+    return [figures(runs[n], names) for n in range(1, SAMPLES + 1)]
+
+
+def rdet_figures(folder):
+    """{(corner, kohm): f3db_khz} of the runs at 150 and 600 kOhm."""
+    out = {}
+    for corner in CORNERS:
+        for kohm in (150, 600):
+            run = os.path.join(folder, "spec", "ac", f"{corner}_rdet_{kohm}k")
+            if not os.path.isdir(run):
+                raise DatasheetError(f"{run}: no such folder (did the rdet run happen?)")
+            out[(corner, kohm)] = figures(run, ["f3db_khz"])["f3db_khz"]
+    return out
+
+
+def model_run(folder, corner="tt"):
+    run = os.path.join(folder, "spec", "model", corner)
+    path = os.path.join(run, "model_params.json")
+    try:
+        return model_params.load(path), run
+    except model_params.ParamError as error:
+        raise DatasheetError(str(error)) from None
+
+
+# FORMATTING
+
+def num(value, digits):
+    text = f"{value:.{digits}f}"
+    return text[1:] if text.startswith("-") and float(text) == 0 else text
+
+
+def spread(values, digits, unit):
+    return (f"{num(min(values), digits)} to {num(max(values), digits)} {unit} (mean {num(statistics.mean(values), digits)}, "
+            f"sigma {num(statistics.stdev(values), digits)})")
+
+
+def netlist_word(netlists):
+    words = sorted(set(netlists))
+    return " and ".join(words)
+
+
+# SECTIONS
+
+ROWS = [
+    # row, figure label, digits
+    ("residual_offset", "Residual offset after calibration, input-referred", 3),
+    ("residual_offset_mismatch", "the same, ten mismatch samples at tt", 3),
+    ("pattern", "Pattern at a 2 mV step after calibration (chips right of 16)", 0),
+    ("bandwidth", "Upper -3 dB frequency from the detector's source (300 kOhm)", 1),
+    ("noise", "Integrated input-referred noise, 100 Hz to 100 kHz", 1),
+    ("supply_current", "Supply current, clock stopped", 2),
+    ("cal_time", "Calibration from EN", 1),
+    ("pm_ota", "Phase margin, OTA", 1),
+    ("pm_cm", "Phase margin, OTA common-mode loop", 1),
+    ("pm_replica", "Phase margin, replica-bias loop", 1),
+    ("startup", "Self-biased loops settled after the supply ramp", 1),
+    ("trim_step", "Trim step, largest of 63, input-referred", 3),
+    ("trim_cover", "Trim range beyond the untrimmed offset, ten samples", 2),
+    ("model_agreement", "Model against transistors, worst of three thresholds", 3),
+    ("model_ber_stretch", "Bit error rate at a 1 mV step (model)", None),
+    ("logic_bench", "Logic: cocotb and Icarus failures", 0),
+    ("logic_slack", "Logic: worst slack, slow and fast, 5 % derate", 3),
+    ("logic_routed", "Logic: routing and DRC violations", 0),
+]
+
+
+def limit_text(limits, row):
+    bounds = limits[row]
+    unit = bounds.get("unit", "")
+    if "min" in bounds and "max" in bounds:
+        return f"{num(bounds['min'], 1)} to {num(bounds['max'], 1)} {unit}".strip()
+    if "min" in bounds:
+        return f">= {bounds['min']:g} {unit}".strip()
+    return f"<= {bounds['max']:g} {unit}".strip()
+
+
+def read_limits():
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "slicer.limits.toml"), "rb") as handle:
+        data = tomllib.load(handle)
+    return {spec["name"]: spec for spec in data["spec"]}
+
+
+def cell(entries, digits):
+    values = [e[0] for e in entries]
+    if digits is None:
+        return f"{max(values):.2g}"
+    if len(values) == 1:
+        return num(values[0], digits)
+    return f"{num(min(values), digits)} to {num(max(values), digits)}"
+
+
+def results_table(values, limits):
+    lines = ["| Figure | Limit | tt | ss | ff | Netlist |", "|---|---|---|---|---|---|"]
+    for row, label, digits in ROWS:
+        if row not in values:
+            lines.append(f"| {label} | {limit_text(limits, row)} | not measured in this run | | | |")
+            continue
+        by_corner = {c: [] for c in CORNERS}
+        for where, entry in values[row].items():
+            corner = where.split()[0]
+            if corner not in by_corner:
+                raise DatasheetError(f"values.csv: {row} at unknown place {where!r}")
+            by_corner[corner].append(entry)
+        netlists = [e[2] for entries in by_corner.values() for e in entries]
+        cells = [cell(by_corner[c], digits) if by_corner[c] else "" for c in CORNERS]
+        lines.append(f"| {label} | {limit_text(limits, row)} | {' | '.join(cells)} | {netlist_word(netlists)} |")
+    return "\n".join(lines)
+
+
+def document(signoff, rdet, shift):
+    values = read_values(signoff)
+    limits = read_limits()
+    cal = corner_figures(signoff, "cal", ["code", "hyst_mv", "upstep_us", "time_us"])
+    trim = corner_figures(signoff, "trim", ["step_mv", "range_lo_mv", "range_hi_mv", "gain"])
+    trim_samples = sample_figures(signoff, "trim", ["untrimmed_mv", "cover_mv", "step_mv"])
+    cal_samples = sample_figures(signoff, "cal", ["residual_mv", "code"])
+    ac = corner_figures(signoff, "ac", ["f3db_khz", "gain"])
+    noise = corner_figures(signoff, "noise", ["vn_in_uv", "vn_with_source_uv"])
+    idle = figures(os.path.join(signoff, "spec", "idle", "tt"), ["idd_ua"])
+    f3 = rdet_figures(rdet)
+    shift_rows = [cal_shift_table.read_run(path) for _, path in
+                  sorted(sample_folders(shift, "cal_shift", SAMPLES).items())]
+    failed = [error for _, error in shift_rows if error]
+    if failed:
+        raise DatasheetError(f"{shift}: a cal_shift run has no figures ({failed[0]})")
+    shifts = [v for v, _ in shift_rows]
+    params, model_folder = model_run(signoff)
+    model = figures(model_folder, ["offset_error_mv", "ber_1mv"])
+
+    untrimmed = [s["untrimmed_mv"] for s in trim_samples]
+    residual = [s["residual_mv"] for s in cal_samples]
+    per_100mv = [s["shift_mv_per_100mv"] for s in shifts]
+    per_10c = [s["shift_mv_per_10c"] for s in shifts]
+    moved = [s[name] for s in shifts for name in
+             ("residual_1v62_mv", "residual_1v98_mv", "residual_0c_mv", "residual_70c_mv")]
+    worst_move = max((s["worst_shift_mv"] for s in shifts), key=abs)
+    hyst_in = slicer.hysteresis_in_mv(params)
+
+    out = []
+    out.append(TEXT_INTRO)
+    out.append(TEXT_PINS)
+    out.append(TEXT_CONDITIONS)
+    out.append("## Results\n")
+    out.append(f"Every figure comes from {RUN}, at the three corners of the specification (ss is "
+               "ss_1v62_0c, ff is ff_1v98_70c). The Netlist column gives what that run simulated: "
+               "**extracted** where the comparator, replica bias and trim DAC were extracted from the "
+               "drawn core (the other blocks stay schematics), **schematic** where every block was a "
+               "schematic, **model** for the Python model, and **rtl** or **flow** for the logic. A "
+               "range is the spread over mismatch samples.\n")
+    out.append(results_table(values, limits) + "\n")
+    out.append("## Offset\n")
+    out.append("The untrimmed offset is what the calibration must cancel, and the residual is what it "
+               "leaves. Both are referred to the input, from the same ten mismatch samples at tt.\n")
+    out.append("| Offset | Ten samples at tt | Bench |\n|---|---|---|")
+    out.append(f"| Untrimmed | {spread(untrimmed, 3, 'mV')} | trim (untrimmed_mv) |")
+    out.append(f"| Residual after calibration | {spread(residual, 3, 'mV')} | cal (residual_mv) |")
+    out.append(f"| Trim range | {num(trim['tt']['range_lo_mv'], 2)} to +{num(trim['tt']['range_hi_mv'], 2)} mV about the DAC's zero (tt) | trim |")
+    out.append(f"| Calibrated code | {int(min(s['code'] for s in cal_samples))} to {int(max(s['code'] for s in cal_samples))} (31 at each corner) | cal |\n")
+    out.append("The search keeps the largest code whose threshold lies below zero input, so the residual "
+               "lies within one trim step below zero. The comparator's hysteresis at the calibrated code "
+               f"is about {num(hyst_in * 1e3, 0)} uV referred to the input (model, tt).\n")
+    out.append("### Offset after calibration over supply and temperature\n")
+    out.append("The calibration stores the offset at the supply and temperature where it runs. In ten "
+               "samples at tt (`make cal-shift`, extracted core, doc/cal_shift.md) the calibration ran "
+               "at 1.8 V and 27 C; VDD then moved to 1.62 V and to 1.98 V with the code kept, and two "
+               "more runs held the code through TRIM_OVR at 0 C and 70 C.\n")
+    out.append("| Figure | Ten samples at tt |\n|---|---|")
+    out.append(f"| Residual after the move (1.62 V, 1.98 V, 0 C, 70 C) | {num(min(moved), 3)} to {num(max(moved), 3)} mV |")
+    out.append(f"| Shift per 100 mV of supply | {num(min(per_100mv), 4)} to {num(max(per_100mv), 4)} mV |")
+    out.append(f"| Shift per 10 C | {num(min(per_10c), 4)} to {num(max(per_10c), 4)} mV |")
+    out.append(f"| Largest move from the calibrated residual | {num(worst_move, 3)} mV |\n")
+    out.append("The model carries these shifts as residual(V, T) = r0 + s_V (V - V0)/100 mV + s_T (T - T0)/10 C, "
+               "with s_V and s_T from the sample that moves most. Since the search itself stores the "
+               "offset at the supply it runs at, EN must rise only after VDD has settled within 1.62 to "
+               "1.98 V (design review R17).\n")
+    out.append("## Bandwidth against the detector's source resistance\n")
+    out.append("The row is measured at 300 kOhm, the detector's output resistance. The other two are "
+               "information from `signoff sim signoff/slicer.toml ac --corner tt,ss_1v62_0c,ff_1v98_70c "
+               "--at rdet=150k,600k` (make datasheet). The detector's 1 pF stays at each pin.\n")
+    out.append("| Source resistance | tt | ss | ff |\n|---|---|---|---|")
+    out.append("| 150 kOhm | " + " | ".join(f"{num(f3[(c, 150)], 1)} kHz" for c in CORNERS) + " |")
+    out.append("| 300 kOhm (row) | " + " | ".join(f"{num(ac[c]['f3db_khz'], 1)} kHz" for c in CORNERS) + " |")
+    out.append("| 600 kOhm | " + " | ".join(f"{num(f3[(c, 600)], 1)} kHz" for c in CORNERS) + " |\n")
+    out.append("At 600 kOhm the detector's own pole sets the bandwidth below 100 kHz, whatever the stage "
+               "does. The chain's gain from the source is " +
+               ", ".join(f"{num(ac[c]['gain'], 2)}" for c in CORNERS) + " (tt, ss, ff).\n")
+    out.append("## Noise and bit errors\n")
+    out.append("| Figure | tt | ss | ff | Source |\n|---|---|---|---|---|")
+    out.append("| Input-referred noise, 100 Hz to 100 kHz | " +
+               " | ".join(f"{num(noise[c]['vn_in_uv'], 1)} uV" for c in CORNERS) + " | .noise in RUN |")
+    out.append("| The same with the detector's 300 kOhm noisy | " +
+               " | ".join(f"{num(noise[c]['vn_with_source_uv'], 1)} uV" for c in CORNERS) + " | .noise in RUN |")
+    out.append(f"| Bit error rate at a 1 mV step | {model['ber_1mv']:.2g} | | | model |\n")
+    out.append("ngspice's devices are silent in transient, so the noise of the clocked calibration is not "
+               "simulated: the model takes the RUN state's noise from .noise for its decisions. With no "
+               "carrier present OUT toggles on noise (see the curves below); the stage ahead must remove "
+               "the envelope's mean, and a wake-up decision should not rest on a single toggle.\n")
+    out.append("## Supply current and calibration timing\n")
+    out.append(f"The supply current with the clock stopped is {num(idle['idd_ua'], 2)} uA at tt and 1.8 V, "
+               "the 200 nA reference included, the worst of the calibrated zero and +-0.1 mV at the "
+               "input (idle bench). Calibration takes "
+               f"{num(cal['tt']['time_us'], 1)} us from EN at 1 MHz at every corner:\n")
+    out.append(TEXT_TIMING)
+    out.append(TEXT_CURVES)
+    out.append(read_text(os.path.join(ROOT, "doc", "design_notes.md")))
+    return "\n".join(out).rstrip() + "\n"
+
+
+TEXT_INTRO = """# gwaro-slicer datasheet
+
+Generated by model/datasheet.py (`make datasheet`) from a sign-off run and the model; do not edit.
+
+gwaro-slicer is the baseband slicer of an always-on wake-up receiver on SKY130. It amplifies the
+envelope detector's differential output 20 times with a capacitive-feedback stage and slices it with
+a fully differential inverter-based comparator, whose threshold a replica-bias loop holds at VREF. At
+every power-up a 6-bit successive-approximation search on a current trim DAC cancels the offset of
+the whole chain with the input shorted; then the logic stops its own clock and only the analog chain
+draws current. It works from 1.62 to 1.98 V over 0 to 70 C within 12 uA, and needs no factory trim.
+"""
+
+TEXT_PINS = """## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for the analog chain and the logic |
+| INP, INN | input | detector's common mode | chain input, from the envelope detector |
+| VREF | input | VDD/2 | comparator threshold and CMFB target (gates only) |
+| IBIAS | input | 200 nA into the pin | reference current |
+| CLK | input | 1 MHz | calibration clock, gated off inside the IP after DONE |
+| RST_N | input | logic | power-on reset, asserted at once, released through a 2-flop synchroniser |
+| EN | input | logic | low holds the chain in START with DONE low and the clock stopped; rising starts a calibration |
+| OUT | output | logic | 1 when V(INP) - V(INN) is above the calibrated threshold |
+| DONE | output | logic | calibration finished, trim word held |
+| TRIM_OVR, TRIM_IN[5:0] | input | logic | test mode: the trim word from the pins |
+"""
+
+TEXT_CONDITIONS = """## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Source | envelope detector, 300 kOhm with 1 pF at each pin, up to 50 kHz |
+| Input pattern | Manchester at 25 kb/s, a 2 mV differential step about the calibrated zero |
+| VREF | VDD/2 |
+| IBIAS | 200 nA |
+| CLK | 1 MHz |
+
+EN must rise only after VDD is within 1.62 to 1.98 V and settled. The search stores the offset at the
+supply it runs at, so a calibration during a slow supply ramp (EN tied to VDD through an RC) leaves a
+residual that moves once VDD settles (design review R17). The IP decides the sign of its differential
+input against the calibrated zero; removing the envelope's mean belongs to the stage ahead.
+"""
+
+TEXT_TIMING = """| Phase | Cycles | cal_short | cal_reset | ota_hold |
+|---|---|---|---|---|
+| START | 48 | 1 | 1 | 1 |
+| RELEASE | 8 | 1 | 0 | 1, then 0 after 2 cycles |
+| SEARCH | 6 bits x 10 | 1 | 0 | 0 |
+| tail | 2 | 1 | 0 | 0 |
+| RUN (DONE = 1, clock stopped) | | 0 | 0 | 0 |
+
+The count starts 2 cycles after RST_N and EN are both high (the reset synchroniser).
+"""
+
+TEXT_CURVES = """## Curves
+
+![OUT on the pattern at tt](pattern_tt.png)
+
+OUT against the input envelope at tt after calibration (pattern bench, extracted core), each chip's
+window shaded where OUT holds the right level.
+
+![Gain and noise against frequency](model_gain_noise.png)
+
+Gain from the detector's source and input-referred noise density against frequency (model at tt,
+fitted to the .ac and .noise of the chain).
+
+![Trip against trim code](model_trip.png)
+
+Input-referred threshold against the trim code (model at tt, from the comparator's and DAC's
+currents).
+
+![Bit error rate against step](model_ber.png)
+
+Bit error rate against the differential step (model at tt, with the chain's noise, the residual
+offset and the hysteresis).
+
+![Calibration spread](model_spread.png)
+
+Residual offset after calibration when noise corrupts the search's decisions (model at tt, seeded
+trials).
+
+![The drawn core](layout_core.png)
+
+The core as drawn: the comparator at the lower left, the replica bias above it and the trim DAC to
+the right.
+"""
+
+
+def main(argv):
+    if len(argv) != 5:
+        print("usage: datasheet.py OUTPUT.md SIGNOFF_FOLDER RDET_FOLDER CAL_SHIFT_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        text = document(*argv[2:])
+    except CollectError as error:
+        print(f"datasheet.py: error: {error}", file=sys.stderr)
+        return 2
+    with open(argv[1], "w") as handle:
+        handle.write(text)
+    print(f"{argv[1]}: written")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
