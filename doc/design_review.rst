@@ -108,14 +108,20 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
      - high
      - EN low clears DONE, stops the clock and holds START; RST_N and EN released through a 2-flop
        synchroniser; controls from flops that reset to 1, 1, 1.
-     - LOGIC_R13
+     - Logic bench (cocotb against the model, row logic_bench): en_after_done, en_pulse_in_search,
+       release_near_edge (RST_N and EN released 1 ns before and 1 ns after an edge), and a monitor that
+       fails on any unknown output from reset on; rtl/tb_cal_fsm.sv (make rtl-test, also run by the
+       logic bench): 69 searches, 82001 checks, 0 failures. Planted fault trial_on_csync1 fails the
+       logic bench (CI, faults group).
    * - R14
      - The 2-flop synchroniser eats 2 us of each 8-cycle settle window, and the first trial has only
        0.5 LSB of overdrive.
      - medium
      - SETTLE 10 with the synchroniser counted inside (118 us in all); the DAC's zero written as
        between codes 31 and 32.
-     - cal bench time_us 119.5 us at every corner and sample (CI). LOGIC_R14
+     - cal bench time_us 119.5 us at every corner and sample (CI). Logic bench: settle_window (an
+       answer 7.99 us after the trial code gives the right code, one 8.01 us after it the code a
+       comparator one window late gives) and done_edge (DONE on the 118th gated edge) (CI).
    * - R15
      - Trim steps through the AC-coupled chain need a transient per code (8 to 40 min of CI);
        multi-megohm CMFB sense resistors carry a pole that threatens pm_cm.
@@ -138,7 +144,11 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
      - The README and the datasheet require EN to rise after VDD is within 1.62 to 1.98 V and
        settled. The residual's shift with supply and temperature after calibration is measured and
        carried by the model.
-     - CAL_SHIFT
+     - cal_shift bench, ten samples at tt (make cal-shift, doc/cal_shift.md): after VDD moves to 1.62
+       and 1.98 V and at 0 and 70 C with the code held, the residual stays within -0.188 to +0.100 mV;
+       the largest move is -0.144 mV, the shift at most 0.080 mV per 100 mV and 0.009 mV per 10 C.
+       The EN requirement stands in the README and the datasheet. The 1 ms RC ramp of the finding
+       itself is not rerun.
    * - R18
      - The comparator's first-stage common-mode loop had no stability bench.
      - medium

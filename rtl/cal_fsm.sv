@@ -1,31 +1,8 @@
 `timescale 1ns/1ps
-// cal_fsm: power-up offset calibration of gwaro-slicer (architecture, sections 3 to 5).
-//
-// One clock, CLK at 1 MHz. Counted in CLK cycles from the synchronised reset release (the CLK edge
-// at which the second reset-synchroniser flop rises, 2 CLK edges after RST_N and EN are both high):
-//   START    48  cal_short=1 cal_reset=1 ota_hold=1          (start-up, every loop settles)
-//   RELEASE   8  cal_reset falls at its start, ota_hold 2 cycles later (design review, R5)
-//   SEARCH   60  6 bits x SETTLE 10, bit 5 first; the comparator synchroniser counted inside (R14)
-//   tail      2
-//   RUN          cal_short falls, done=1, trim held, the FSM's clock gated off
-// DONE therefore rises on the 118th CLK edge after the release, the 120th after the pins rise.
-//
-// Search polarity (architecture, section 4): with the input shorted, OUT (cmp) = 1 means the
-// threshold still lies below zero input, and a higher code raises it: a trial bit is kept if the
-// synchronised cmp is 1 at the end of its SETTLE window, else cleared. The result is the largest
-// code whose comparator answer is 1.
-//
-// Reset (design review, R13): rst_n low OR en low asserts the internal reset at once; it is released
-// through a 2-flop synchroniser on the free CLK, so a release near an edge cannot split the flops.
-// EN low clears done, puts the controls back to START (1,1,1) and stops the FSM's clock; EN raised
-// again starts a full new calibration. The controls come straight from flops that reset to 1,1,1
-// (no decoded glitch at START to RELEASE, R13); done resets to 0, the trim register to 0.
-//
-// Synthesisable: no initial blocks, no delays. The clock gate is a latch + AND (a sky130_fd_sc_hd
-// dlclkp cell does the same); the flow may map it onto that cell.
+// Power-up offset calibration of gwaro-slicer: a 6-bit search on the trim DAC, then a gated clock.
 
 module cal_fsm (
-    input  logic       clk,       // 1 MHz calibration clock (architecture, section 2)
+    input  logic       clk,       // 1 MHz calibration clock
     input  logic       rst_n,     // chip power-on reset, active low, asynchronous assert
     input  logic       en,        // low: held in START, done low, clock stopped
     input  logic       cmp,       // comparator OUT, asynchronous to clk (2-flop synchroniser)
@@ -38,7 +15,7 @@ module cal_fsm (
     output logic       done       // calibration finished, trim held
 );
 
-    // Durations in cycles (architecture, section 4, calibration timing).
+    // DURATIONS IN CYCLES
     localparam int unsigned N_START   = 48;
     localparam int unsigned N_RELEASE = 8;
     localparam int unsigned N_HOLD    = 2;   // ota_hold falls this many cycles into RELEASE (R5)
@@ -53,10 +30,8 @@ module cal_fsm (
         S_DONE    = 3'd4
     } state_t;
 
-    // ---------------------------------------------------------------------------------------------
-    // Reset: asynchronous assert from either pin, synchronous release (R13).
-    // These 2 flops are clocked by the free CLK (not the gated clock): they still see CLK after DONE,
-    // so that a new EN release is synchronised even though the FSM's own clock is stopped.
+    // RESET SYNCHRONISER
+    // On the free CLK, not the gated one, so that EN raised after DONE is still seen.
     logic arst_n;
     logic rsync1, rsync2;
     assign arst_n = rst_n & en;
@@ -74,12 +49,8 @@ module cal_fsm (
     logic rst_sync_n;  // asserts with arst_n, releases on a CLK edge
     assign rst_sync_n = rsync2;
 
-    // ---------------------------------------------------------------------------------------------
-    // Integrated clock gate (architecture, section 2: CLK gated off inside the IP once DONE).
-    // Latch transparent while CLK is low, so the enable can only change while gclk is low: no
-    // glitch, no shortened pulse. Enabled once the synchronised reset is released and until done;
-    // held off during reset (EN low stops the clock, R13). The release edge itself is not passed
-    // (the latch holds 0 through it): the first gclk edge is the CLK edge after the release.
+    // CLOCK GATE
+    // The latch holds 0 through the release edge, so the first gated edge is the one after it.
     logic done_q;
     logic gate_en_l;
     logic gclk;
@@ -90,10 +61,8 @@ module cal_fsm (
 
     assign gclk = clk & gate_en_l;
 
-    // ---------------------------------------------------------------------------------------------
-    // Comparator synchroniser: cmp is asynchronous (a starved Schmitt output). Its 2 cycles are
-    // counted inside each SETTLE window of 10 (R14): a trial code set on the window's first edge has
-    // 8 cycles until the first flop samples it.
+    // COMPARATOR SYNCHRONISER
+    // Its 2 cycles count inside each SETTLE window of 10: a trial code has 8 cycles to settle.
     logic csync1, csync2;
 
     always_ff @(posedge gclk or negedge rst_sync_n) begin
@@ -106,9 +75,8 @@ module cal_fsm (
         end
     end
 
-    // ---------------------------------------------------------------------------------------------
-    // Sequencer. state and cnt describe the current cycle; the controls are registered on the edge
-    // that enters each phase, so they leave flops directly (R13).
+    // SEQUENCER
+    // The controls are registered on the edge that enters each phase, so they leave flops directly.
     state_t     state;
     logic [5:0] cnt;         // cycle within the phase (largest: 47 in START)
     logic [2:0] bitp;        // bit under trial in SEARCH, 5 down to 0
@@ -148,8 +116,7 @@ module cal_fsm (
                 end
                 S_SEARCH: begin
                     if (cnt == 6'(N_SETTLE - 1)) begin
-                        // Last cycle of the window: csync2 holds cmp as sampled 8 cycles after
-                        // the trial was set. Keep the bit if OUT is still 1 (section 4).
+                        // keep the bit if OUT is still 1
                         trim_q[bitp] <= csync2;
                         cnt          <= '0;
                         if (bitp == 3'd0) begin
@@ -164,7 +131,7 @@ module cal_fsm (
                     if (cnt == 6'(N_TAIL - 1)) begin
                         state       <= S_DONE;
                         cnt         <= '0;
-                        cal_short_q <= 1'b0;          // RUN: input short opens (section 5)
+                        cal_short_q <= 1'b0;          // RUN: input short opens
                         done_q      <= 1'b1;          // gates gclk from the next CLK low phase
                     end
                 end
@@ -178,9 +145,7 @@ module cal_fsm (
         end
     end
 
-    // ---------------------------------------------------------------------------------------------
-    // Outputs: controls and done straight from flops; trim from the register unless the test mode
-    // puts the pins' word on the DAC (architecture, section 2: TRIM_OVR, TRIM_IN).
+    // OUTPUTS
     assign cal_short = cal_short_q;
     assign cal_reset = cal_reset_q;
     assign ota_hold  = ota_hold_q;

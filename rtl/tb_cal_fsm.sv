@@ -1,27 +1,6 @@
 `timescale 1ns/1ps
-// tb_cal_fsm: self-checking Icarus bench of cal_fsm (make rtl-test). Exits non-zero on any failure.
-//
-// Cases:
-//  (a) reset: rst_n and en low, clock running: every output known from the moment reset is asserted
-//      (before any clock edge) and equal to the reset values (1,1,1, trim 0, done 0).
-//  (b) a search to K = 45 with the comparator modelled as cmp = (trim <= K), answering 3 us late.
-//      Counted in CLK edges from the pins' release (the first edge after it is edge 1):
-//        edge 2   reset synchroniser releases (the FSM's clock is not passed on this edge)
-//        edge 3   first edge of the gated clock
-//        edge 50  cal_reset falls (START = 48 cycles after the release)
-//        edge 52  ota_hold falls
-//        edge 58 + 10 j   trial bit 5 - j set; its decision on edge 68 + 10 j (SETTLE 10)
-//        edge 120 cal_short falls, done rises (118 cycles after the release + 2 of the synchroniser)
-//      Every output is checked on every edge against that schedule and a reference search; after
-//      done, 50 more edges with the comparator flipped: nothing moves and the gated clock is still.
-//  (c) en low after done: done clears and the controls return to 1 at once; en high again: a second
-//      full search, to K = 18.
-//  (d) trim_ovr = 1 puts trim_in on trim, in reset and after done; trim_ovr = 0 gives the register.
-//  (e) every code K = 0 to 63 (extremes included), released by rst_n or by en, 1 ns after and 1 ns
-//      before a clock edge (design review, R13: release near an edge).
-//  (f) an en pulse in the middle of the search: back to START at once, then a full new search.
-//  (g) settle count (design review, R14): a comparator answering 7.99 us after the trial code still
-//      gives K; one answering 8.01 us after it gives a wrong code (the window is exactly 8 cycles).
+// Self-checking Icarus testbench of cal_fsm: reset, searches to known codes, EN and RST_N at odd times.
+
 module tb_cal_fsm;
 
     localparam real TCLK = 1000.0;  // ns, 1 MHz
