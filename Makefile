@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 4
 
 .PHONY: all test pytest rtl-test signoff demo sizing clean check-generated regenerate layout layout-png \
-        mismatch-corners crossings drift
+        mismatch-corners crossings drift model-params model-plots
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 
@@ -111,6 +111,20 @@ drift: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 	-signoff sim signoff/slicer.toml drift --corner tt,ff_1v98_70c --samples 0 -j $(JOBS) --out $(DRIFT)/nominal
 	-signoff sim signoff/slicer.toml drift --corner tt --samples 10 -j $(JOBS) --out $(DRIFT)/samples
 	$(PYTHON) benches/drift_table.py docs/drift.md $(DRIFT)/nominal $(DRIFT)/samples
+
+# The model's parameters at tt, as the model bench fits them (benches/model.py): the logic's cocotb
+# bench reads model/params/tt.json, a generated file whose generated_by and run fields name its maker.
+# The bench renames its file into place only when it has every figure, so a failed run copies nothing.
+model-params: all
+	rm -rf $(BUILD)/model
+	signoff sim signoff/slicer.toml model --corner tt --samples 0 --out $(BUILD)/model
+	mkdir -p model/params
+	cp $(BUILD)/model/spec/model/tt/model_params.json model/params/tt.json
+
+# The model's datasheet curves from the committed tt parameters (PLOTS: the folder for the PNGs).
+PLOTS ?= $(BUILD)/plots
+model-plots: $(VENV)/ok
+	$(PYTHON) -m model.plots model/params/tt.json $(PLOTS)
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
 sizing: $(VENV)/ok
