@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 4
 
 .PHONY: all test pytest rtl-test logic-test signoff demo sizing clean check-generated regenerate layout layout-png \
-        mismatch-corners crossings drift cal-shift flow datasheet
+        mismatch-corners crossings drift cal-shift flow datasheet model-params model-plots
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 
@@ -135,9 +135,23 @@ DATASHEET := $(BUILD)/datasheet
 datasheet: $(VENV)/ok
 	rm -rf $(DATASHEET)/rdet
 	-signoff sim signoff/slicer.toml ac --corner tt,ss_1v62_0c,ff_1v98_70c --at rdet=150k,600k -j $(JOBS) --out $(DATASHEET)/rdet > /dev/null
-	$(PYTHON) model/plots.py build/signoff/slicer/spec/model/tt/model_params.json doc
+	$(PYTHON) -m model.plots build/signoff/slicer/spec/model/tt/model_params.json doc
 	$(PYTHON) benches/plot_pattern.py build/signoff/slicer/spec/pattern/tt doc/pattern_tt.png
 	$(PYTHON) model/datasheet.py doc/datasheet.md build/signoff/slicer $(DATASHEET)/rdet $(CAL_SHIFT)
+
+# The model's parameters at tt, as the model bench fits them (benches/model.py): the logic's cocotb
+# bench reads model/params/tt.json, a generated file whose generated_by and run fields name its maker.
+# The bench renames its file into place only when it has every figure, so a failed run copies nothing.
+model-params: all
+	rm -rf $(BUILD)/model
+	signoff sim signoff/slicer.toml model --corner tt --samples 0 --out $(BUILD)/model
+	mkdir -p model/params
+	cp $(BUILD)/model/spec/model/tt/model_params.json model/params/tt.json
+
+# The model's datasheet curves from the committed tt parameters (PLOTS: the folder for the PNGs).
+PLOTS ?= $(BUILD)/plots
+model-plots: $(VENV)/ok
+	$(PYTHON) -m model.plots model/params/tt.json $(PLOTS)
 
 # Regenerates the committed gm/ID and delay tables (a few minutes).
 sizing: $(VENV)/ok
