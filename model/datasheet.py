@@ -209,7 +209,11 @@ def document(signoff, rdet, shift):
         raise DatasheetError(f"{shift}: a cal_shift run has no figures ({failed[0]})")
     shifts = [v for v, _ in shift_rows]
     params, model_folder = model_run(signoff)
-    model = figures(model_folder, ["offset_error_mv", "ber_1mv"])
+    model = figures(model_folder, ["offset_error_mv", "ber_1mv", "toggle_rate_hz", "spread_sigma_mv",
+                                   "spread_worst_mv", "spread_share_over", "noise_band_uv", "delay_us"])
+    agreement = corner_figures(signoff, "model", [
+        "offset_error_mv", "code_model", "code_transistor", "thr_cal_model_mv", "thr_cal_transistor_mv",
+        "thr_code0_model_mv", "thr_code0_transistor_mv", "thr_code63_model_mv", "thr_code63_transistor_mv"])
 
     untrimmed = [s["untrimmed_mv"] for s in trim_samples]
     residual = [s["residual_mv"] for s in cal_samples]
@@ -257,6 +261,24 @@ def document(signoff, rdet, shift):
                "with s_V and s_T from the sample that moves most. Since the search itself stores the "
                "offset at the supply it runs at, EN must rise only after VDD has settled within 1.62 to "
                "1.98 V (design review R17).\n")
+    out.append("## Model against transistors\n")
+    out.append("The model (model/, numpy and scipy) is fitted at each corner to its own block runs: the "
+               "comparator's and DAC's currents for the trip at each code, the chain's offset and gain "
+               "from one transient, the chain's .ac and .noise, and a short comparator deck for its "
+               "hysteresis and delay. It is compared with the whole chain on transistors, which "
+               "calibrates with the logic and is then ramped at its calibrated code and with the code "
+               "forced to 0 and to 63 through TRIM_OVR. Each threshold is referred to the input, and "
+               "the model is evaluated at the code that the transistors' logic settled on (model "
+               "bench, row model_agreement).\n")
+    out.append("| Corner | Code (model, transistors) | At the calibrated code (mV) | Code 0 (mV) | Code 63 (mV) | Worst difference |")
+    out.append("|---|---|---|---|---|---|")
+    for c in CORNERS:
+        a = agreement[c]
+        pair = lambda key: f"{num(a[key + '_model_mv'], 3)} / {num(a[key + '_transistor_mv'], 3)}"  # noqa: E731
+        out.append(f"| {c} | {int(a['code_model'])}, {int(a['code_transistor'])} | {pair('thr_cal')} | "
+                   f"{pair('thr_code0')} | {pair('thr_code63')} | {num(a['offset_error_mv'], 3)} mV |")
+    out.append("")
+    out.append("Each cell gives model / transistors.\n")
     out.append("## Bandwidth against the detector's source resistance\n")
     out.append("The row is measured at 300 kOhm, the detector's output resistance. The other two are "
                "information from `signoff sim signoff/slicer.toml ac --corner tt,ss_1v62_0c,ff_1v98_70c "
@@ -274,7 +296,19 @@ def document(signoff, rdet, shift):
                " | ".join(f"{num(noise[c]['vn_in_uv'], 1)} uV" for c in CORNERS) + " | .noise in RUN |")
     out.append("| The same with the detector's 300 kOhm noisy | " +
                " | ".join(f"{num(noise[c]['vn_with_source_uv'], 1)} uV" for c in CORNERS) + " | .noise in RUN |")
-    out.append(f"| Bit error rate at a 1 mV step | {model['ber_1mv']:.2g} | | | model |\n")
+    out.append(f"| Bit error rate at a 1 mV step | {model['ber_1mv']:.2g} | | | model |")
+    out.append(f"| OUT toggles on noise with no carrier | {model['toggle_rate_hz']:.2g} per second | | | model |")
+    out.append(f"| Residual after a noisy calibration, sigma | {num(model['spread_sigma_mv'], 3)} mV | | | model |")
+    out.append(f"| the same, worst of the trials | {num(model['spread_worst_mv'], 3)} mV | | | model |\n")
+    out.append("The bit error rate takes the chain's noise (the .noise density shaped by the fitted poles), "
+               "the residual offset and the hysteresis, and is averaged over the spread of noisy "
+               "calibrations. The spread comes from 10,000 seeded searches on the model's comparator "
+               f"whose decisions carry the chain's noise; {model['spread_share_over'] * 100:.2g} % of them "
+               "leave the residual beyond 0.3 mV. The toggle rate is Rice's level-crossing rate of that "
+               f"noise about the threshold and its hysteresis ({num(hyst_in * 1e3, 1)} uV referred to the "
+               f"input, against {num(model['noise_band_uv'], 1)} uV rms of noise), capped at one edge per comparator delay "
+               f"({num(model['delay_us'], 1)} us); it is an upper bound, and it is what an integrator "
+               "sees as false wake-ups before any pattern check.\n")
     out.append("ngspice's devices are silent in transient, so the noise of the clocked calibration is not "
                "simulated: the model takes the RUN state's noise from .noise for its decisions. With no "
                "carrier present OUT toggles on noise (see the curves below); the stage ahead must remove "
@@ -354,12 +388,15 @@ TEXT_CURVES = """## Curves
 OUT against the input envelope at tt after calibration (pattern bench, extracted core), each chip's
 window shaded where OUT holds the right level.
 
-![Gain and noise against frequency](model_gain_noise.png)
+![Gain against frequency](model_gain.png)
 
-Gain from the detector's source and input-referred noise density against frequency (model at tt,
-fitted to the .ac and .noise of the chain).
+Gain from the detector's source against frequency (model at tt, poles fitted to the chain's .ac).
 
-![Trip against trim code](model_trip.png)
+![Noise against frequency](model_noise.png)
+
+Input-referred noise density against frequency (model at tt, from the chain's .noise).
+
+![Trip against trim code](model_trim.png)
 
 Input-referred threshold against the trim code (model at tt, from the comparator's and DAC's
 currents).
