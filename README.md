@@ -28,7 +28,8 @@ and Magic, LVS clean in netgen, in the core configuration). Every figure below i
 **extracted** netlists (capacitance only) with the other blocks (bias, OTA, capacitor network) as
 **schematics**, from the run named: **CI** is `.ci/run` on a clean clone with an empty HOME, which
 runs `signoff run signoff/slicer.toml` and `signoff run signoff/core.toml`
-(build/signoff/NAME/report.json). ss is ss_1v62_0c (ss, 1.62 V, 0 C, res and cap high), ff is
+(build/signoff/NAME/report.json). Rows 8 and 9 come from the Python model, and the logic's rows from
+its RTL (cocotb and Icarus) and the stock flow. ss is ss_1v62_0c (ss, 1.62 V, 0 C, res and cap high), ff is
 ff_1v98_70c (ff, 1.98 V, 70 C, res and cap low).
 
 | # | Row (specification) | Limit | tt | ss | ff | Bench |
@@ -49,9 +50,11 @@ ff_1v98_70c (ff, 1.98 V, 70 C, res and cap low).
 | | Trim range beyond the untrimmed offset, ten samples at tt | >= 0 mV | 1.38 to 2.02 mV | | | trim |
 | | Comparator hysteresis at its input, ten samples at each corner (core) | <= 10 mV | 0.031 to 0.046 mV | 0.034 to 0.043 mV | 0.032 to 0.076 mV | cmp_switch |
 | | Phase margin, comparator's first-stage CM loop (core) | >= 55 deg | 78.9 | 79.9 | 77.7 | cmp_cm_loop |
-| 8 | Model residual offset against the transistors | <= 0.1 mV | no bench yet (model not built) | | | model |
-| 9 | Stretch: bit error rate at 1 mV (model) | <= 1e-3 | no bench yet | | | model |
-| | Logic: cocotb bench, slack, routing | 0 failures, >= 0 ns, 0 | no bench yet (the Icarus test passes) | | | logic, flow |
+| 8 | Model against the transistors, worst of three input-referred thresholds (model) | <= 0.1 mV | 0.027 mV | 0.033 mV | 0.017 mV | model |
+| 9 | Stretch: bit error rate at a 1 mV step (model) | <= 1e-3 | 1.2e-17 (met) | | | model |
+| | Logic: failures in the cocotb bench against the model and the Icarus reset test | 0 | 0 | | | logic |
+| | Logic: worst setup or hold slack, slow and fast, 5 % derate (stock flow) | >= 0 ns | 0.155 ns | | | flow |
+| | Logic: routing, antenna and DRC violations (stock flow) | 0 | 0 | | | flow |
 
 Information from the same runs: stage gain 19.71 (tt), 19.75 (ss), 19.61 (ff) with its phase at
 1 kHz -0.4 deg (the chain's sign, design review R3); -3 dB frequency from the pins 1.0 MHz (tt); noise
@@ -63,7 +66,8 @@ samples, and it resolves 1 LSB in 2.1 to 3.0 us there; hysteresis seen on the ca
 0.31 to 0.37 mV (chain lag on the ramp included); OUT rises 1.8 to 2.3 us after the cal bench's 2 mV
 up step. The noise figure is the small-signal noise of the RUN state from .noise; ngspice's devices
 are silent in transient, so the noise of the clocked calibration is not simulated. With no carrier
-present OUT toggles on noise: the toggle rate is not estimated yet (datasheet, pending). The OTA, CM
+present OUT toggles on noise, at most about 3.8e5 times a second (model, tt: the comparator's
+hysteresis is about 2 uV referred to the input against 20 uV rms of noise). The OTA, CM
 and replica loop benches carry the comparator itself as the stage's load.
 
 Outside CI, with their tables committed: `make mismatch-corners` (cal and pattern with the ten
@@ -73,8 +77,28 @@ review R10 with ten samples, doc/crossings.md) and `make drift` (the calibrated 
 gmin 1e-15, design review R7, doc/drift.md). On the extracted core all 40 samples of
 mismatch-corners calibrate (residual -0.075 to +0.002 mV) and slice 16 of 16 chips; every row of the
 55 crossing runs is met; a +-20 mV envelope through the calibration moves the residual by at most
-0.005 mV in the ten samples; the drift over the 1 s hold is at most 0.013 mV. doc/review.md holds
-the review table.
+0.005 mV in the ten samples; the drift over the 1 s hold is at most 0.013 mV. `make cal-shift`
+(doc/cal_shift.md) measures the residual after calibration when VDD moves to 1.62 and 1.98 V and at
+0 and 70 C with the code held: in the ten samples it stays within -0.188 to +0.100 mV.
+
+## Using the IP
+
+EN must rise only after VDD is within 1.62 to 1.98 V and settled: the search stores the offset at the
+supply it runs at, so a calibration during a slow supply ramp (EN tied to VDD through an RC) leaves
+a residual that moves once VDD settles (design review R17). The IP decides the sign of its input
+against the calibrated zero; removing the envelope's mean belongs to the stage ahead.
+
+## Documents
+
+- doc/datasheet.md: the datasheet (pins, operating conditions, results with the netlist and run of
+  each figure, the offset before and after calibration, the model, curves and design notes), made
+  by `make datasheet` from a sign-off run, the runs of `make cal-shift` and the model.
+- doc/design_review.rst: the design review's table, one row a finding (R1 to R23) with its failing
+  case, severity, fix and the test or run that covers it.
+- doc/failures/: one short note for each design failure met, with its cause and fix.
+- doc/mismatch-corners.md, doc/crossings.md, doc/drift.md, doc/cal_shift.md: the tables of the runs
+  outside CI.
+- flow/README.md: the stock OpenROAD flow on the logic, and how its clock gate is mapped.
 
 ![OUT against the input envelope at tt](doc/pattern_tt.png)
 
@@ -115,7 +139,11 @@ with `make all`, prints signoff/pending and runs `make test`. Also: `make layout
 and its floorplan), `make layout-png` (the layout PNGs in doc/), `make rtl-test` (the Icarus test of
 the logic alone), `make regenerate` (the generated netlist and pattern source), `make sizing` (the
 gm/ID and delay tables, a few minutes), and the runs outside CI `make mismatch-corners`,
-`make crossings` and `make drift` (each some minutes on JOBS=4 cores; each writes its table in doc/).
+`make crossings`, `make drift` and `make cal-shift` (each some minutes on JOBS=4 cores; each writes
+its table in doc/). `make logic-test` runs the cocotb bench alone, `make flow` the stock OpenROAD
+flow into build/flow, `make model-params` refits model/params/tt.json (which the logic's bench
+reads) and `make datasheet` remakes doc/datasheet.md and its PNGs after `make signoff` and
+`make cal-shift`.
 
 The project needs **`signoff`**, its sign-off command (`signoff help`): it runs the benches at the
 three corners and ten fixed-seed mismatch samples, checks the drawn cells (DRC, LVS, extraction)
@@ -129,16 +157,19 @@ everything that failed stands in signoff/pending.
     layout/   core.py draws the comparator, replica_bias and trim_dac (gdstk, devices from Magic's
               sky130 generators through kit.py); floorplan.py places them for the wire estimates
     benches/  plain ngspice decks, one a bench, and the measurements and tables written in Python
-              (chips.py, margin.py, trim.py, plot_pattern.py, mismatch_corners.py, crossings.py,
-              drift_table.py); crossings/ holds the configurations of make crossings
-    rtl/      cal_fsm.sv, its d_cosim wrapper and its Icarus test
+              (chips.py, margin.py, trim.py, model.py, cal_shift.py, logic.py, flow.py, plot_pattern.py
+              and the table scripts); crossings/ holds the configurations of make crossings
+    rtl/      cal_fsm.sv, its d_cosim wrapper and its Icarus test (tests/logic holds the cocotb bench)
     sizing/   gm/ID and delay-table generators, the tables, and their reader
     signoff/  slicer.toml (whole chain, kind models), core.toml (the drawn core, kind analog), the
               locked limits copies, pending
     tests/    unit tests of the project's own code; tests/cases holds inputs written here,
               tests/faults the planted faults
-    doc/     review.md (the review table), failures/ (one note per design failure met), the tables
-              of the runs outside CI, the PNGs
+    model/    the Python model (parameters, chain fit, comparator, search, bit errors, spread,
+              crossings), its plots and the datasheet's generator; params/tt.json is generated
+    flow/     the stock OpenROAD flow on rtl/cal_fsm.sv (config, constraints, run.sh)
+    doc/      datasheet.md, design_review.rst, design_notes.md (the datasheet's design notes),
+              failures/, the tables of the runs outside CI, the PNGs
 
 Ports added to the architecture's list, each explained in its block: the OTA's CMSP/CMSN (the CMFB
 sense resistors' far ends, so that the loop benches open the CM loop), the comparator's VREF (its
