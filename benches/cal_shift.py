@@ -77,37 +77,23 @@ def run(folder, name, text, header, netlist):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(trim.fill(template, header, netlist, schematics))
-    return subprocess.Popen(["ngspice", "-b", deck], cwd=folder,
-                            stdout=open(os.path.join(folder, f"{name}.log"), "w"),
-                            stderr=subprocess.STDOUT)
-
-
-def result(folder, name, proc):
-    code = proc.wait()
-    text = open(os.path.join(folder, f"{name}.log")).read()
-    if code != 0:
-        raise ShiftError(f"ngspice exited with {code} on {name}.sp (see {name}.log)")
-    trim.check_log(text, f"{name}.log")
-    return trim.parse_figures(text, f"{name}.log")
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"cal_shift.py: error: {missing.args[0]} is not set (run by signoff as a command bench)",
-              file=sys.stderr)
+    env = trim.command_env("cal_shift.py")
+    if env is None:
         return 2
+    folder, header, netlist = env
     try:
-        nominal = result(folder, "supply", run(folder, "supply", deck_text(), header, netlist))
+        nominal = trim.finished(folder, "supply", run(folder, "supply", deck_text(), header, netlist))
         code = nominal.get("code")
         if code is None:
             raise ShiftError("the calibration printed no code")
         procs = {name: run(folder, name, deck_text(temp, hold=int(code)), header, netlist)
                  for name, temp in (("cold", T_LO), ("hot", T_HI))}
-        outputs = {name: result(folder, name, proc) for name, proc in procs.items()}
+        outputs = {name: trim.finished(folder, name, proc) for name, proc in procs.items()}
         figures = shifts(nominal, outputs["cold"], outputs["hot"])
     except (ShiftError, trim.TrimError, OSError) as error:
         print(f"cal_shift.py: error: {error}", file=sys.stderr)

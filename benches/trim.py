@@ -237,25 +237,38 @@ def run_decks(folder, header, netlist):
                                              stderr=subprocess.STDOUT), log))
     outputs = {}
     for name, proc, log in procs:
-        code = proc.wait()
-        log.close()
-        text = open(os.path.join(folder, f"{name}.log")).read()
-        if code != 0:
-            raise TrimError(f"ngspice exited with {code} on {name}.sp (see {name}.log)")
-        check_log(text, f"{name}.log")
-        outputs[name] = parse_figures(text, f"{name}.log")
+        outputs[name] = finished(folder, name, proc, log)
     return outputs["trim_cmp"], outputs["trim_chain"]
 
 
-def main():
+def finished(folder, name, proc, log=None):
+    """The figures of an ngspice run started on NAME.sp, once it ends cleanly."""
+    code = proc.wait()
+    if log is not None:
+        log.close()
+    text = open(os.path.join(folder, f"{name}.log")).read()
+    if code != 0:
+        raise TrimError(f"ngspice exited with {code} on {name}.sp (see {name}.log)")
+    check_log(text, f"{name}.log")
+    return parse_figures(text, f"{name}.log")
+
+
+def command_env(script):
+    """(folder, header, netlist) from signoff's environment; None, with the reason on stderr, when
+    the script was not started by signoff."""
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
-        print(f"trim.py: error: {missing.args[0]} is not set (run by signoff as a command bench)",
+        print(f"{script}: error: {missing.args[0]} is not set (run by signoff as a command bench)",
               file=sys.stderr)
+        return None
+
+
+def main():
+    env = command_env("trim.py")
+    if env is None:
         return 2
+    folder, header, netlist = env
     try:
         for path in (header, netlist):
             if not os.path.isfile(path):

@@ -95,7 +95,11 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
      - high
      - Every comparator stage starved from the replica's controls; a starved Schmitt trigger before
        OUT; S2 and SCH swing to the rails (R16).
-     - idle bench 6.29 uA, the worst of three inputs (CI). Toggle rate on noise: TOGGLE_RATE.
+     - idle bench 6.29 uA, the worst of three inputs (CI). With no carrier OUT still toggles on noise,
+       at most 3.8e5 edges a second at tt (model bench toggle_rate_hz, CI): the Schmitt trigger's
+       hysteresis is about 2 uV referred to the input against 42 uV rms of noise, so it stops the
+       crowbar current but not the toggling. The rate stands in the datasheet as the false wake-up
+       rate that the stage after the slicer must reject.
    * - R12
      - The idle bench as first planned never reached the calibrated RUN state (the clock stopped
        leaves the logic in START).
@@ -128,7 +132,7 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
      - low
      - Trim steps from the comparator's and the DAC's currents in one slow transient; bypass
        capacitors across the 4 MOhm sense resistors.
-     - CI wall time in each closing note (CI_TIME); pm_cm at ss 72.3 deg (CI).
+     - CI wall time in each closing note; pm_cm at ss 72.3 deg (CI).
    * - R16
      - At ff_1v98_70c with mismatch, 5 of 10 samples never see OUT rise: S2 tops out 0.4 V below VDD,
        the Schmitt rests at 0.53 V and the chain draws 40 to 49 uA at idle.
@@ -166,7 +170,10 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
      - medium
      - offset_error_mv is the worst difference of three input-referred thresholds: at the
        calibrated code and with the code forced to 0 and to 63 through TRIM_OVR.
-     - MODEL_R20
+     - model bench, row model_agreement: 0.027, 0.033, 0.017 mV (tt, ss, ff), each the worst of the
+       three thresholds, with the model evaluated at the transistors' calibrated code (CI). Planted
+       fault trim_bits_swapped (bits 4 and 5 of the trim word crossed at the level above; cal and
+       pattern still pass) gives 1.08 mV and fails the row (CI, faults group).
    * - R21
      - cmp_switch judged on OUT alone passes the R16 defect at nominal ff_1v98_70c; a good hysteresis
        reads to signoff as a missing unit prefix.

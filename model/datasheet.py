@@ -9,20 +9,21 @@ three corners, CAL_SHIFT_FOLDER the runs of `make cal-shift`. A missing folder, 
 """
 
 import csv
-import json
+import dataclasses
 import os
 import statistics
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+# The model package first: benches/ holds a model.py of its own.
 sys.path.insert(0, ROOT)
-import cal_shift_table  # noqa: E402
-from mismatch_corners import CollectError, figure, read_text, sample_folders  # noqa: E402
-
 from model import params as model_params  # noqa: E402
 from model import slicer  # noqa: E402
+
+sys.path.append(os.path.join(ROOT, "benches"))
+import cal_shift_table  # noqa: E402
+from mismatch_corners import CollectError, figure, read_text, sample_folders, write_table  # noqa: E402
 
 CORNERS = ["tt", "ss_1v62_0c", "ff_1v98_70c"]
 SAMPLES = 10
@@ -117,9 +118,37 @@ def spread(values, digits, unit):
             f"sigma {num(statistics.stdev(values), digits)})")
 
 
-def netlist_word(netlists):
-    words = sorted(set(netlists))
-    return " and ".join(words)
+DRAWN = ("comparator", "replica_bias", "trim_dac")
+
+
+def core_extracted(cells):
+    """True when every drawn cell in a run's cells.spice carries extracted capacitors."""
+    text = read_text(cells)
+    for name in DRAWN:
+        start = text.lower().find(f".subckt {name} ")
+        if start < 0:
+            return False
+        body = text[start:text.lower().index(".ends", start)]
+        if not any(line[:1] in "Cc" for line in body.splitlines()[1:]):
+            return False
+    return True
+
+
+def netlist_of(signoff, bench, recorded):
+    """What a row's figures were simulated on: signoff's values.csv calls a run with any schematic
+    block 'schematic', so the run's own cells.spice tells whether the drawn core was extracted."""
+    if bench == "logic":
+        return "RTL"
+    if bench == "flow":
+        return "stock flow"
+    base = os.path.join(signoff, "spec", bench)
+    runs = sorted(os.listdir(base)) if os.path.isdir(base) else []
+    if not runs:
+        raise DatasheetError(f"{base}: no runs")
+    core = "extracted core" if core_extracted(os.path.join(base, runs[0], "cells.spice")) else "schematic"
+    if bench == "model":
+        return f"model against {core}"
+    return core if set(recorded) == {"schematic"} else " and ".join(sorted(set(recorded)))
 
 
 # SECTIONS
@@ -173,7 +202,7 @@ def cell(entries, digits):
     return f"{num(min(values), digits)} to {num(max(values), digits)}"
 
 
-def results_table(values, limits):
+def results_table(values, limits, signoff=None):
     lines = ["| Figure | Limit | tt | ss | ff | Netlist |", "|---|---|---|---|---|---|"]
     for row, label, digits in ROWS:
         if row not in values:
@@ -186,8 +215,14 @@ def results_table(values, limits):
                 raise DatasheetError(f"values.csv: {row} at unknown place {where!r}")
             by_corner[corner].append(entry)
         netlists = [e[2] for entries in by_corner.values() for e in entries]
+        if signoff is None:
+            netlist = " and ".join(sorted(set(netlists)))
+        else:
+            netlist = netlist_of(signoff, limits[row]["figure"].split(".")[0], netlists)
+        if row == "model_ber_stretch":
+            netlist = "model"
         cells = [cell(by_corner[c], digits) if by_corner[c] else "" for c in CORNERS]
-        lines.append(f"| {label} | {limit_text(limits, row)} | {' | '.join(cells)} | {netlist_word(netlists)} |")
+        lines.append(f"| {label} | {limit_text(limits, row)} | {' | '.join(cells)} | {netlist} |")
     return "\n".join(lines)
 
 
@@ -210,7 +245,7 @@ def document(signoff, rdet, shift):
     shifts = [v for v, _ in shift_rows]
     params, model_folder = model_run(signoff)
     model = figures(model_folder, ["offset_error_mv", "ber_1mv", "toggle_rate_hz", "spread_sigma_mv",
-                                   "spread_worst_mv", "spread_share_over", "noise_band_uv", "delay_us"])
+                                   "spread_worst_mv", "spread_share_over", "noise_rms_uv", "delay_us"])
     agreement = corner_figures(signoff, "model", [
         "offset_error_mv", "code_model", "code_transistor", "thr_cal_model_mv", "thr_cal_transistor_mv",
         "thr_code0_model_mv", "thr_code0_transistor_mv", "thr_code63_model_mv", "thr_code63_transistor_mv"])
@@ -231,11 +266,11 @@ def document(signoff, rdet, shift):
     out.append("## Results\n")
     out.append(f"Every figure comes from {RUN}, at the three corners of the specification (ss is "
                "ss_1v62_0c, ff is ff_1v98_70c). The Netlist column gives what that run simulated: "
-               "**extracted** where the comparator, replica bias and trim DAC were extracted from the "
-               "drawn core (the other blocks stay schematics), **schematic** where every block was a "
-               "schematic, **model** for the Python model, and **rtl** or **flow** for the logic. A "
-               "range is the spread over mismatch samples.\n")
-    out.append(results_table(values, limits) + "\n")
+               "**extracted core** where the comparator, replica bias and trim DAC were extracted from "
+               "their layout (capacitance only) and the bias, OTA and capacitor network were "
+               "schematics, **model** for the Python model, **RTL** for the logic's benches and "
+               "**stock flow** for the routed logic. A range is the spread over mismatch samples.\n")
+    out.append(results_table(values, limits, signoff) + "\n")
     out.append("## Offset\n")
     out.append("The untrimmed offset is what the calibration must cancel, and the residual is what it "
                "leaves. Both are referred to the input, from the same ten mismatch samples at tt.\n")
@@ -257,10 +292,20 @@ def document(signoff, rdet, shift):
     out.append(f"| Shift per 100 mV of supply | {num(min(per_100mv), 4)} to {num(max(per_100mv), 4)} mV |")
     out.append(f"| Shift per 10 C | {num(min(per_10c), 4)} to {num(max(per_10c), 4)} mV |")
     out.append(f"| Largest move from the calibrated residual | {num(worst_move, 3)} mV |\n")
-    out.append("The model carries these shifts as residual(V, T) = r0 + s_V (V - V0)/100 mV + s_T (T - T0)/10 C, "
-               "with s_V and s_T from the sample that moves most. Since the search itself stores the "
-               "offset at the supply it runs at, EN must rise only after VDD has settled within 1.62 to "
-               "1.98 V (design review R17).\n")
+    worst = max(shifts, key=lambda v: abs(v["worst_shift_mv"]))
+    moved_params = dataclasses.replace(params, shift_mv_per_100mv=worst["shift_mv_per_100mv"],
+                                       shift_mv_per_10c=worst["shift_mv_per_10c"])
+    out.append("The model carries both shifts as r(V, T) = r0 + s_V (V - 1.8 V)/100 mV + s_T (T - 27 C)/10 C. "
+               "With the shifts of the sample that moves most "
+               f"(s_V {num(worst['shift_mv_per_100mv'], 4)} mV, s_T {num(worst['shift_mv_per_10c'], 4)} mV, "
+               f"r0 {num(worst['residual_mv'], 3)} mV) it gives at the corners of the range:\n")
+    out.append("| Supply | 0 C | 70 C |\n|---|---|---|")
+    for vdd in (1.62, 1.98):
+        row = [num(slicer.shifted_residual_mv(moved_params, worst["residual_mv"], vdd, t), 3) for t in (0.0, 70.0)]
+        out.append(f"| {vdd:.2f} V | {row[0]} mV | {row[1]} mV |")
+    out.append("")
+    out.append("The search stores the offset at the supply it runs at, so EN must rise only after VDD "
+               "has settled within 1.62 to 1.98 V (design review R17).\n")
     out.append("## Model against transistors\n")
     out.append("The model (model/, numpy and scipy) is fitted at each corner to its own block runs: the "
                "comparator's and DAC's currents for the trip at each code, the chain's offset and gain "
@@ -306,7 +351,8 @@ def document(signoff, rdet, shift):
                f"whose decisions carry the chain's noise; {model['spread_share_over'] * 100:.2g} % of them "
                "leave the residual beyond 0.3 mV. The toggle rate is Rice's level-crossing rate of that "
                f"noise about the threshold and its hysteresis ({num(hyst_in * 1e3, 1)} uV referred to the "
-               f"input, against {num(model['noise_band_uv'], 1)} uV rms of noise), capped at one edge per comparator delay "
+               f"input, against {num(model['noise_rms_uv'], 1)} uV rms of noise shaped by the chain's poles), capped at "
+               "one edge per comparator delay "
                f"({num(model['delay_us'], 1)} us); it is an upper bound, and it is what an integrator "
                "sees as false wake-ups before any pattern check.\n")
     out.append("ngspice's devices are silent in transient, so the noise of the clocked calibration is not "
@@ -419,18 +465,8 @@ the right.
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: datasheet.py OUTPUT.md SIGNOFF_FOLDER RDET_FOLDER CAL_SHIFT_FOLDER", file=sys.stderr)
-        return 2
-    try:
-        text = document(*argv[2:])
-    except CollectError as error:
-        print(f"datasheet.py: error: {error}", file=sys.stderr)
-        return 2
-    with open(argv[1], "w") as handle:
-        handle.write(text)
-    print(f"{argv[1]}: written")
-    return 0
+    return write_table(argv, "OUTPUT.md SIGNOFF_FOLDER RDET_FOLDER CAL_SHIFT_FOLDER",
+                       lambda folders: (document(*folders), False), ("", "written"))
 
 
 if __name__ == "__main__":

@@ -41,3 +41,11 @@ class Comparator:
         elif not self.out and v > self.thr[code] + self.half_hyst:
             self.out = 1
         return self.out
+
+
+def shifted_residual_mv(params, residual_mv, vdd, temp, vdd0=1.8, temp0=27.0):
+    """Residual after calibration at (vdd0, temp0), once the supply and temperature have moved:
+
+    r(V, T) = r0 + s_V (V - V0) / 100 mV + s_T (T - T0) / 10 C."""
+    return (residual_mv + params.shift_mv_per_100mv * (vdd - vdd0) / 0.1
+            + params.shift_mv_per_10c * (temp - temp0) / 10)

@@ -352,3 +352,15 @@ def test_bench_without_signoff_environment_fails():
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_shifted_residual_follows_both_shifts():
+    import dataclasses
+
+    from model.slicer import shifted_residual_mv
+
+    base = load(os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "model", "known.json"))
+    moved = dataclasses.replace(base, shift_mv_per_100mv=0.05, shift_mv_per_10c=-0.01)
+    assert shifted_residual_mv(moved, -0.03, 1.98, 27.0) == pytest.approx(-0.03 + 0.09)
+    assert shifted_residual_mv(moved, -0.03, 1.8, 70.0) == pytest.approx(-0.03 - 0.043)
+    assert shifted_residual_mv(moved, -0.03, 1.62, 0.0) == pytest.approx(-0.03 - 0.09 + 0.027)
