@@ -98,9 +98,7 @@ def main():
     except (ShiftError, trim.TrimError, OSError) as error:
         print(f"cal_shift.py: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return trim.print_figures(figures)
 
 
 if __name__ == "__main__":

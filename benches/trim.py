@@ -253,6 +253,12 @@ def finished(folder, name, proc, log=None):
     return parse_figures(text, f"{name}.log")
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def command_env(script):
     """(folder, header, netlist) from signoff's environment; None, with the reason on stderr, when
     the script was not started by signoff."""
@@ -277,9 +283,7 @@ def main():
     except (TrimError, OSError) as error:
         print(f"trim.py: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":
