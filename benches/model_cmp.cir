@@ -5,7 +5,7 @@ model, part 2: the comparator's hysteresis and its delay at 1 LSB of overdrive
 * in the cmp_switch bench), 5 fF on OUT. Three transients (alterparam, reset):
 *   coarse: vd from -50 to +50 mV and back at 20 mV/ms; the mean of OUT's edges centres the next two;
 *   fine: +-0.5 mV about it at 0.05 mV/ms; hyst_mv = vd at OUT's rise less vd at its fall (below
-*   0.1 mV/ms the lag no longer moves the figure: docs/failures/cmp-switch-bench.md);
+*   0.1 mV/ms the lag no longer moves the figure: doc/failures/cmp-switch-bench.md);
 *   delay: 100 ns steps from 1 LSB (1.38 mV here, 0.07 mV at the chain's input) below the fine trips'
 *   mean to 1 LSB above it and back; delay_up_us and delay_dn_us from each step's middle to OUT at
 *   VDD/2.
