@@ -13,6 +13,7 @@ cal_shift: the residual offset after calibration when the supply or the temperat
 
 * supply moves after DONE: vmove is added to the ramped supply
 vmove vmove 0 pwl(0 0 255u 0 275u {moving*(v_lo-vdd)} 415u {moving*(v_lo-vdd)} 435u {moving*(v_hi-vdd)})
+vcmove vcmove 0 0
 
 * test mode: the held code on TRIM_IN when hold = 1
 vovr ovr 0 {hold*vdd}

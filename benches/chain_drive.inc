@@ -6,10 +6,11 @@ vdd vdd vmove pwl(0 0 20u {vdd})
 evref vref 0 vdd 0 0.5
 iib vdd ibias pwl(0 0 20u 200n)
 
-* The envelope detector (Thevenin): common mode at VDD/2, the differential envelope v(vpat) split
-* about it, each side through the detector's 300 kOhm with its 1 pF at the pin ("Design of a
-* Low-Power Baseband Analog Circuit for a Wake-Up Receiver", section 2.2, Table 1).
-ecm dcm 0 vdd 0 0.5
+* The envelope detector (Thevenin): common mode at VDD/2 plus vcmove from the including deck (a
+* common-mode step; chain_static.inc holds it at 0), the differential envelope v(vpat) split about
+* it, each side through the detector's 300 kOhm with its 1 pF at the pin ("Design of a Low-Power
+* Baseband Analog Circuit for a Wake-Up Receiver", section 2.2, Table 1).
+ecm dcm vcmove vdd 0 0.5
 esp sp dcm vpat 0 0.5
 esn sn dcm vpat 0 -0.5
 rdp sp inp 300k

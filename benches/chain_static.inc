@@ -1,5 +1,6 @@
 * Test mode off (TRIM_OVR and TRIM_IN low); the supply stays at the corner's value after its ramp.
 vmove vmove 0 0
+vcmove vcmove 0 0
 vovr ovr 0 0
 vti5 ti5 0 0
 vti4 ti4 0 0

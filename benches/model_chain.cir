@@ -34,6 +34,7 @@ vpat vpat 0 pwl(0 0 {tfirst-2u} 0 {tfirst} {-vspan}
 
 * SUPPLY HELD AFTER ITS RAMP
 vmove vmove 0 0
+vcmove vcmove 0 0
 
 * TEST MODE
 * TRIM_OVR from the second window; TRIM_IN 0 there, 63 in the third
