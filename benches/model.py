@@ -40,6 +40,7 @@ from model.search import sar  # noqa: E402
 from model.slicer import Comparator, hysteresis_in_mv, thresholds_mv, untrimmed_mv  # noqa: E402
 
 sys.path.append(HERE)
+import edges  # noqa: E402
 import trim  # noqa: E402
 import wrdata  # noqa: E402
 
@@ -63,6 +64,10 @@ EXTRACTED = re.compile(r"^\* (\S+), extracted by ", re.MULTILINE)  # signoff's c
 
 class BenchError(RuntimeError):
     """The bench could not measure: never a figure."""
+
+
+def window_threshold(t, vin, out, half, up, down):
+    return edges.window_threshold(t, vin, out, half, up, down, BenchError)
 
 
 # DECKS
@@ -136,36 +141,6 @@ def read_noise(path):
     return data[:, 0], data[:, 1]
 
 
-def crossings_of(t, y, level):
-    """Times where y crosses the level, rising and falling, by linear interpolation."""
-    above = y > level
-    change = np.nonzero(above[1:] != above[:-1])[0]
-    rises, falls = [], []
-    for k in change:
-        at = t[k] + (level - y[k]) / (y[k + 1] - y[k]) * (t[k + 1] - t[k])
-        (rises if above[k + 1] else falls).append(at)
-    return rises, falls
-
-
-def window_threshold(t, vin, out, half, up, down):
-    """The input at OUT's one rising edge in up = (t0, t1) and its one falling edge in down, and
-    their mean: anything but one clean edge each way fails."""
-    result = []
-    for (start, end), rising in ((up, True), (down, False)):
-        inside = (t >= start) & (t <= end)
-        if inside.sum() < 10:
-            raise BenchError(f"too few points between {start:.6g} and {end:.6g} s")
-        rises, falls = crossings_of(t[inside], out[inside], half)
-        edges, wrong = (rises, falls) if rising else (falls, rises)
-        name = "rising" if rising else "falling"
-        if len(edges) != 1 or wrong:
-            raise BenchError(f"OUT between {start * 1e6:.1f} and {end * 1e6:.1f} us: {len(rises)} rising "
-                             f"and {len(falls)} falling edges, not one {name}")
-        result.append(float(np.interp(edges[0], t, vin)))
-    up_v, down_v = result
-    return (up_v + down_v) / 2, up_v, down_v
-
-
 def code_in(t, bits, half, start, end):
     """The trim word (bits t5 .. t0, columns) held over [start, end]; a bit that is not at a rail
     or that changes there fails."""
@@ -219,13 +194,13 @@ def fit(figures, folder, corner, run):
     vd, d1, d2, _ = trim.currents_from_tran(trim.read_pairs(os.path.join(folder, "trim_cmp.txt"), 8))
     trips = trim.trips_from_currents(vd, d1, d2)
     freq, h = read_ac(os.path.join(folder, "model_ac.txt"))
-    gain, poles = chain.fit_poles(freq, h)
+    gain, poles, highpass = chain.fit_chain(freq, h)
     noise_freq, density = read_noise(os.path.join(folder, "model_noise.txt"))
     hyst = figure(figures, "model_cmp", "hyst_mv")
     if hyst < 0:
         raise BenchError(f"model_cmp.log: negative hysteresis {hyst:g} mV")
     delay = max(figure(figures, "model_cmp", "delay_up_us"), figure(figures, "model_cmp", "delay_dn_us"))
-    return Params(corner=corner, run=run, gain=gain, poles_hz=poles,
+    return Params(corner=corner, run=run, gain=gain, poles_hz=poles, highpass_hz=highpass,
                   vd0_mv=figure(figures, "trim_chain", "vd0") * 1e3,
                   trip_mv=[v * 1e3 for v in trips], hyst_mv=hyst, delay_us=delay,
                   noise_freq_hz=list(noise_freq), noise_v_rthz=list(density))
@@ -280,6 +255,8 @@ def information(params, windows):
         "code_transistor": windows[0]["code"],
         "gain": params.gain,
         **{f"pole{k + 1}_khz": p / 1e3 for k, p in enumerate(params.poles_hz)},
+        "highpass_hz": params.highpass_hz,
+        "tau_ms": 1e3 / (2 * math.pi * params.highpass_hz),
         "untrimmed_mv": untrimmed_mv(params),
         "vd0_mv": params.vd0_mv,
         "hyst_cmp_mv": params.hyst_mv,

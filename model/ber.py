@@ -43,3 +43,18 @@ def log_ber_over_spread(step_mv, sigma_mv, residuals_mv, hyst_mv=0.0):
 
 def ber_over_spread(step_mv, sigma_mv, residuals_mv, hyst_mv=0.0):
     return np.exp(log_ber_over_spread(step_mv, sigma_mv, residuals_mv, hyst_mv))
+
+
+def log_ber_ook(on_mv, sigma_mv, level_mv, hyst_mv=0.0):
+    """ln BER for an OOK envelope of 0 (carrier off) and on_mv (on), decision level u above the
+    calibrated zero, hysteresis h and noise sigma (all at the chain's input), ones and zeros alike:
+
+        BER = [Q((u + h/2) / sigma) + Q((V - u + h/2) / sigma)] / 2
+
+    An off chip reads 1 once the noise passes u + h/2; an on chip reads 0 below u - h/2."""
+    if not sigma_mv > 0:
+        raise ValueError(f"sigma must be positive: {sigma_mv!r}")
+    level = np.asarray(level_mv, dtype=float)
+    off = log_ndtr(-(level + hyst_mv / 2) / sigma_mv)
+    on = log_ndtr(-(on_mv - level + hyst_mv / 2) / sigma_mv)
+    return np.logaddexp(off, on) - np.log(2)

@@ -17,6 +17,7 @@ class Params:
     run: str                      # the run that made the file
     gain: float                   # V/V, detector's source to the comparator input, low frequency
     poles_hz: list                # real poles of the chain
+    highpass_hz: float            # the stage's high-pass: Cf with the feedback's DC resistance
     vd0_mv: float                 # chain offset at the comparator input, input shorted, after RELEASE
     trip_mv: list                 # comparator trip at its input, one per trim code
     hyst_mv: float                # comparator hysteresis at its input
@@ -65,6 +66,7 @@ def load(path):
         run=data["run"],
         gain=_number(data, "gain", path, positive=True),
         poles_hz=_numbers(data, "poles_hz", path, positive=True),
+        highpass_hz=_number(data, "highpass_hz", path, positive=True),
         vd0_mv=_number(data, "vd0_mv", path),
         trip_mv=_numbers(data, "trip_mv", path, length=CODES),
         hyst_mv=_number(data, "hyst_mv", path),

@@ -17,6 +17,9 @@ from model.search import sar  # noqa: E402
 from model.slicer import Comparator, thresholds_mv  # noqa: E402
 
 KNOWN = os.path.join(ROOT, "tests", "cases", "model", "known.json")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import edges  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
@@ -50,7 +53,7 @@ def test_bad_json_fails(tmp_path):
         load(write(tmp_path, '{"corner": "tt", "gain": 20,'))
 
 
-@pytest.mark.parametrize("key", ["gain", "poles_hz", "vd0_mv", "trip_mv", "hyst_mv", "delay_us",
+@pytest.mark.parametrize("key", ["gain", "poles_hz", "highpass_hz", "vd0_mv", "trip_mv", "hyst_mv", "delay_us",
                                  "noise_freq_hz", "noise_v_rthz", "corner", "run"])
 def test_missing_key_fails(tmp_path, key):
     data = known_data()
@@ -187,9 +190,34 @@ def test_pole_fit_refuses_inverted_chain_and_misfit():
         chain.fit_poles(f, 19.7 / (1 + 0.1 * s + s * s), count=2)
 
 
+@pytest.mark.parametrize("highpass", [36.0, 300.0])
+def test_chain_fit_with_highpass(highpass):
+    f = np.geomspace(10.0, 1e8, 141)
+    h = chain.response(19.7, [120e3, 2e6, 6e6], f, highpass)
+    gain, poles, fitted = chain.fit_chain(f, h)
+    assert gain == pytest.approx(19.7, rel=1e-6)
+    assert poles[0] == pytest.approx(120e3, rel=1e-4)
+    assert fitted == pytest.approx(highpass, rel=1e-4)
+
+
+def test_chain_fit_refuses_inverted_chain():
+    f = np.geomspace(10.0, 1e8, 141)
+    with pytest.raises(ParamError):
+        chain.fit_chain(f, -chain.response(19.7, [120e3, 2e6, 6e6], f, 100.0))
+
+
+def test_highpass_response_known_values():
+    # at f_h: |H| = A / sqrt(2), phase +45 deg; a decade below, about A / 10
+    h = chain.response(20.0, [], [100.0, 10.0], 100.0)
+    assert abs(h[0]) == pytest.approx(20.0 / math.sqrt(2), rel=1e-12)
+    assert np.degrees(np.angle(h[0])) == pytest.approx(45.0, rel=1e-12)
+    assert abs(h[1]) == pytest.approx(20.0 / math.sqrt(101), rel=1e-12)
+
+
 def test_noise_sigma_one_pole():
     params = load(KNOWN)
     params.poles_hz = [1e5]
+    params.highpass_hz = 1e-6
     params.noise_freq_hz = [100.0, 1e8]
     params.noise_v_rthz = [6e-8, 6e-8]
     # e^2 p [atan(f / p)] from 100 Hz to 100 MHz
@@ -307,7 +335,7 @@ def test_window_threshold_swapped_edge_fails():
 
 def test_crossings_interpolate_both_edges():
     t = np.array([0.0, 1.0, 2.0, 3.0])
-    rises, falls = bench.crossings_of(t, np.array([0.0, 1.0, 1.0, 0.0]), 0.25)
+    rises, falls = edges.crossings_of(t, np.array([0.0, 1.0, 1.0, 0.0]), 0.25)
     assert rises == pytest.approx([0.25]) and falls == pytest.approx([2.75])
 
 
@@ -364,3 +392,30 @@ def test_shifted_residual_follows_both_shifts():
     assert shifted_residual_mv(moved, -0.03, 1.98, 27.0) == pytest.approx(-0.03 + 0.09)
     assert shifted_residual_mv(moved, -0.03, 1.8, 70.0) == pytest.approx(-0.03 - 0.043)
     assert shifted_residual_mv(moved, -0.03, 1.62, 0.0) == pytest.approx(-0.03 - 0.09 + 0.027)
+
+
+# OOK ENVELOPE AND THE STAGE'S HIGH-PASS
+
+def test_ook_ber_known_values():
+    # level midway: both chips err at Q(V / 2 sigma) = Q(3)
+    assert math.exp(ber.log_ber_ook(2.0, 1 / 3, 1.0)) == pytest.approx(0.0013499, rel=1e-4)
+    # level at the off chip: every off chip is a coin toss
+    assert math.exp(ber.log_ber_ook(2.0, 0.1, 0.0)) == pytest.approx(0.25, rel=1e-6)
+    # hysteresis widens both margins by h/2
+    assert math.exp(ber.log_ber_ook(2.0, 1 / 3, 1.0, 2 / 3)) == pytest.approx(3.167e-5, rel=1e-3)
+
+
+def test_ook_ber_level_both_ways():
+    low, high = ber.log_ber_ook(2.0, 0.2, 0.7), ber.log_ber_ook(2.0, 0.2, 1.3)
+    assert low == pytest.approx(high, rel=1e-12)
+    assert ber.log_ber_ook(2.0, 0.2, 0.7) > ber.log_ber_ook(2.0, 0.2, 1.0)
+
+
+def test_highpass_baseline_one_tau():
+    tau = 1e-3
+    steps = chain.highpass_baseline([2.0] * 1000, tau / 1000, 1 / (2 * math.pi * tau))
+    assert steps[-1] == pytest.approx(2.0 * (1 - math.exp(-1)), rel=1e-9)
+    balanced = chain.highpass_baseline([2.0, 0.0] * 500, tau / 1000, 1 / (2 * math.pi * tau))
+    assert 0.5 < balanced[-1] < 0.65
+    with pytest.raises(ParamError):
+        chain.highpass_baseline([1.0], 1e-6, 0.0)
