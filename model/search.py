@@ -12,3 +12,18 @@ def sar(decide, bits=BITS):
         if decide(trial):
             code = trial
     return code
+
+
+THR_BITS = 4
+
+
+def threshold_word(code, thr, bits=BITS, shift=0):
+    """The trim word after DONE: the calibrated code plus THR steps (thr << shift), held at the
+    top code. Returns (word, saturated)."""
+    top = (1 << bits) - 1
+    if not 0 <= code <= top:
+        raise ValueError(f"code {code!r} outside 0 to {top}")
+    if not 0 <= thr < 1 << THR_BITS:
+        raise ValueError(f"THR {thr!r} outside 0 to {(1 << THR_BITS) - 1}")
+    total = code + (thr << shift)
+    return min(total, top), total > top

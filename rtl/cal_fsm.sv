@@ -1,18 +1,23 @@
 `timescale 1ns/1ps
-// Power-up offset calibration of gwaro-slicer: a 6-bit search on the trim DAC, then a gated clock.
+// Power-up offset calibration of gwaro-slicer: a search on the trim DAC, a gated clock, then THR added.
 
-module cal_fsm (
-    input  logic       clk,       // 1 MHz calibration clock
-    input  logic       rst_n,     // chip power-on reset, active low, asynchronous assert
-    input  logic       en,        // low: held in START, done low, clock stopped
-    input  logic       cmp,       // comparator OUT, asynchronous to clk (2-flop synchroniser)
-    input  logic       trim_ovr,  // test mode: the trim word from trim_in
-    input  logic [5:0] trim_in,
-    output logic       cal_short, // 1 = input short on (START, RELEASE, SEARCH)
-    output logic       cal_reset, // 1 = Cf reset on (START)
-    output logic       ota_hold,  // 1 = OTA hold on (START, first 2 cycles of RELEASE)
-    output logic [5:0] trim,      // trim word to the DAC
-    output logic       done       // calibration finished, trim held
+module cal_fsm #(
+    parameter int unsigned CODE_BITS = 6,  // trim word
+    parameter int unsigned THR_SHIFT = 0   // THR's left shift into the code: one step about 0.07 mV
+) (
+    input  logic                 clk,       // 1 MHz calibration clock
+    input  logic                 rst_n,     // chip power-on reset, active low, asynchronous assert
+    input  logic                 en,        // low: held in START, done low, clock stopped
+    input  logic                 cmp,       // comparator OUT, asynchronous to clk (2-flop synchroniser)
+    input  logic                 trim_ovr,  // test mode: the trim word from trim_in
+    input  logic [CODE_BITS-1:0] trim_in,
+    input  logic [3:0]           thr,       // decision level in trim steps above the calibrated zero
+    output logic                 cal_short, // 1 = input short on (START, RELEASE, SEARCH)
+    output logic                 cal_reset, // 1 = Cf reset on (START)
+    output logic                 ota_hold,  // 1 = OTA hold on (START, first 2 cycles of RELEASE)
+    output logic [CODE_BITS-1:0] trim,      // trim word to the DAC
+    output logic                 done,      // calibration finished, trim held
+    output logic                 thr_sat    // code plus THR held at the top code (DONE only)
 );
 
     // DURATIONS IN CYCLES
@@ -77,18 +82,21 @@ module cal_fsm (
 
     // SEQUENCER
     // The controls are registered on the edge that enters each phase, so they leave flops directly.
-    state_t     state;
-    logic [5:0] cnt;         // cycle within the phase (largest: 47 in START)
-    logic [2:0] bitp;        // bit under trial in SEARCH, 5 down to 0
-    logic [5:0] trim_q;      // the trial code, then the result
-    logic       cal_short_q, cal_reset_q, ota_hold_q;
+    localparam int unsigned BITP_BITS = $clog2(CODE_BITS);
+    localparam logic [BITP_BITS-1:0] BITP_TOP = BITP_BITS'(CODE_BITS - 1);
+
+    state_t               state;
+    logic [5:0]           cnt;     // cycle within the phase (largest: 47 in START)
+    logic [BITP_BITS-1:0] bitp;    // bit under trial in SEARCH, top bit first
+    logic [CODE_BITS-1:0] trim_q;  // the trial code, then the result
+    logic                 cal_short_q, cal_reset_q, ota_hold_q;
 
     always_ff @(posedge gclk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             state       <= S_START;
             cnt         <= '0;
-            bitp        <= 3'd5;
-            trim_q      <= 6'b000000;
+            bitp        <= BITP_TOP;
+            trim_q      <= '0;
             cal_short_q <= 1'b1;
             cal_reset_q <= 1'b1;
             ota_hold_q  <= 1'b1;
@@ -110,8 +118,8 @@ module cal_fsm (
                     if (cnt == 6'(N_RELEASE - 1)) begin
                         state     <= S_SEARCH;
                         cnt       <= '0;
-                        bitp      <= 3'd5;
-                        trim_q[5] <= 1'b1;            // first trial: mid-scale (R14: zero 31|32)
+                        bitp      <= BITP_TOP;
+                        trim_q[CODE_BITS-1] <= 1'b1;  // first trial: mid-scale (R14: zero 31|32)
                     end
                 end
                 S_SEARCH: begin
@@ -119,10 +127,10 @@ module cal_fsm (
                         // keep the bit if OUT is still 1
                         trim_q[bitp] <= csync2;
                         cnt          <= '0;
-                        if (bitp == 3'd0) begin
+                        if (bitp == '0) begin
                             state <= S_TAIL;
                         end else begin
-                            bitp             <= bitp - 3'd1;
+                            bitp             <= bitp - 1'b1;
                             trim_q[bitp - 1] <= 1'b1; // next trial bit
                         end
                     end
@@ -145,11 +153,48 @@ module cal_fsm (
         end
     end
 
+    // THRESHOLD
+    // On the free CLK, since gclk stops at DONE. A THR value is taken only when two successive
+    // samples agree, so that a bus caught mid-change is never applied; a change reaches the trim
+    // word on the third CLK rise. The sum follows the search's code on every edge, so the trim word
+    // switches to it once, on DONE.
+    localparam int unsigned THR_BITS = 4;
+    localparam int unsigned SUM_BITS =
+        ((CODE_BITS > THR_BITS + THR_SHIFT) ? CODE_BITS : THR_BITS + THR_SHIFT) + 1;
+    localparam logic [SUM_BITS-1:0] TOP = SUM_BITS'((1 << CODE_BITS) - 1);
+
+    logic [THR_BITS-1:0]  thr_a, thr_b;  // two successive samples of the pins
+    logic [THR_BITS-1:0]  thr_q;         // the value in use
+    logic [THR_BITS-1:0]  thr_next;
+    logic [SUM_BITS-1:0]  sum;
+    logic [CODE_BITS-1:0] run_q;         // trim word after DONE
+    logic                 sat_q;
+
+    assign thr_next = (thr_a == thr_b) ? thr_b : thr_q;
+    assign sum      = SUM_BITS'(trim_q) + (SUM_BITS'(thr_next) << THR_SHIFT);
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            thr_a <= '0;
+            thr_b <= '0;
+            thr_q <= '0;
+            run_q <= '0;
+            sat_q <= 1'b0;
+        end else begin
+            thr_a <= thr;
+            thr_b <= thr_a;
+            thr_q <= thr_next;
+            run_q <= (sum > TOP) ? TOP[CODE_BITS-1:0] : sum[CODE_BITS-1:0];
+            sat_q <= (sum > TOP);
+        end
+    end
+
     // OUTPUTS
     assign cal_short = cal_short_q;
     assign cal_reset = cal_reset_q;
     assign ota_hold  = ota_hold_q;
     assign done      = done_q;
-    assign trim      = trim_ovr ? trim_in : trim_q;
+    assign thr_sat   = done_q & sat_q;
+    assign trim      = trim_ovr ? trim_in : (done_q ? run_q : trim_q);
 
 endmodule

@@ -11,15 +11,17 @@ module tb_cal_fsm;
     logic       cmp;
     logic       trim_ovr = 1'b0;
     logic [5:0] trim_in = 6'b000000;
-    wire        cal_short, cal_reset, ota_hold, done;
+    logic [3:0] thr = 4'd0;
+    wire        cal_short, cal_reset, ota_hold, done, thr_sat;
     wire  [5:0] trim;
     // All outputs as one vector: Icarus 13 gives $isunknown of a concatenation as 1 even when every
     // bit is known, so the check reads this net.
-    wire  [9:0] outs = {cal_short, cal_reset, ota_hold, trim, done};
+    wire [10:0] outs = {cal_short, cal_reset, ota_hold, trim, done, thr_sat};
 
     cal_fsm dut (
         .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp), .trim_ovr(trim_ovr), .trim_in(trim_in),
-        .cal_short(cal_short), .cal_reset(cal_reset), .ota_hold(ota_hold), .trim(trim), .done(done)
+        .thr(thr), .cal_short(cal_short), .cal_reset(cal_reset), .ota_hold(ota_hold), .trim(trim),
+        .done(done), .thr_sat(thr_sat)
     );
 
     // 1 MHz clock, rising at 500 ns + n us as in the chain benches' fixture.
@@ -56,11 +58,12 @@ module tb_cal_fsm;
 
     task automatic chk_reset_values(input string where);
         chk(!$isunknown(outs),
-            $sformatf("%s: outputs unknown (%b %b %b %b %b)", where,
-                      cal_short, cal_reset, ota_hold, trim, done));
+            $sformatf("%s: outputs unknown (%b %b %b %b %b %b)", where,
+                      cal_short, cal_reset, ota_hold, trim, done, thr_sat));
         chk(cal_short === 1'b1 && cal_reset === 1'b1 && ota_hold === 1'b1,
             $sformatf("%s: controls %b%b%b, want 111", where, cal_short, cal_reset, ota_hold));
         chk(done === 1'b0, $sformatf("%s: done %b, want 0", where, done));
+        chk(thr_sat === 1'b0, $sformatf("%s: thr_sat %b, want 0", where, thr_sat));
         chk(trim === 6'd0 || trim_ovr, $sformatf("%s: trim %b, want 0", where, trim));
     endtask
 
@@ -155,6 +158,32 @@ module tb_cal_fsm;
         end
     endtask
 
+    // THR set 300 ns after a CLK rise: the trim word holds for two rises and takes the sum on the
+    // third, with DONE high and no gated-clock edge.
+    task automatic thr_sum(input logic [3:0] value, input logic [5:0] code, input logic [5:0] want,
+                           input bit sat);
+        int unsigned g0;
+        logic [5:0] held;
+        g0 = ngclk;
+        @(posedge clk);
+        #300;
+        held = trim;
+        thr = value;
+        for (int k = 1; k <= 3; k++) begin
+            @(posedge clk);
+            #2;
+            chk(done === 1'b1 && cal_short === 1'b0,
+                $sformatf("THR %0d: rise %0d, done %b cal_short %b", value, k, done, cal_short));
+            if (k < 3)
+                chk(trim === held, $sformatf("THR %0d: rise %0d, trim %0d, want %0d", value, k,
+                                               trim, held));
+        end
+        chk(trim === want && thr_sat === sat,
+            $sformatf("THR %0d on code %0d: trim %0d thr_sat %b, want %0d %b", value, code, trim,
+                      thr_sat, want, sat));
+        chk(ngclk == g0, $sformatf("THR %0d: %0d gated-clock edges", value, ngclk - g0));
+    endtask
+
     // R13: the synchronised reset releases just after a CLK edge that the gate does not pass.
     always @(posedge dut.rst_sync_n) begin
         #0.001;
@@ -213,6 +242,17 @@ module tb_cal_fsm;
         #1;
         chk(trim === 6'd45, "trim_ovr off after done: trim not the register (45)");
 
+        // THR after done: 45 + 14, 45 + 15, back to 0; trim_ovr passes trim_in raw.
+        thr_sum(4'd14, 6'd45, 6'd59, 1'b0);
+        thr_sum(4'd15, 6'd45, 6'd60, 1'b0);
+        trim_ovr = 1'b1;
+        trim_in  = 6'd3;
+        #1;
+        chk(trim === 6'd3, "trim_ovr with THR 15: trim not trim_in");
+        trim_ovr = 1'b0;
+        thr_sum(4'd0, 6'd45, 6'd45, 1'b0);
+        $display("tb_cal_fsm: THR 14 and 15 on code 45 give 59 and 60");
+
         // (c) en low after done clears done; en high: a full new search to K = 18.
         en_low_check("K=45 then en low");
         run_cal(18, 300.0, 1'b0, 1'b1, code, "K=18 (en raised again)");
@@ -238,6 +278,15 @@ module tb_cal_fsm;
             nruns++;
         end
         $display("tb_cal_fsm: codes 0 to 63 searched, released by rst_n and by en, 1 ns either side of an edge");
+
+        // THR on the last code (63): the sum saturates; thr_sat is 0 again in reset.
+        thr_sum(4'd1, 6'd63, 6'd63, 1'b1);
+        rst_n = 1'b0;
+        #1;
+        chk_reset_values("THR 1 on code 63: rst_n low");
+        rst_n = 1'b1;
+        thr = 4'd0;
+        $display("tb_cal_fsm: THR 1 on code 63 gives 63 with thr_sat");
 
         // (f) en pulse in the search (edge 80 after release): START at once, then a full search.
         en_low_check("before en pulse");

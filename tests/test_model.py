@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import ber, chain, crossings, spread  # noqa: E402
 from model.params import ParamError, load  # noqa: E402
-from model.search import sar  # noqa: E402
+from model.search import sar, threshold_word  # noqa: E402
 from model.slicer import Comparator, thresholds_mv  # noqa: E402
 
 KNOWN = os.path.join(ROOT, "tests", "cases", "model", "known.json")
@@ -86,6 +86,31 @@ def test_search_known_case_gives_34():
     params = load(KNOWN)
     comparator = Comparator(params)
     assert sar(lambda code: comparator.decide(0.0, code)) == 34
+
+
+def test_threshold_word_adds_thr():
+    assert threshold_word(31, 14) == (45, False)
+    assert threshold_word(20, 0) == (20, False)
+    assert threshold_word(0, 15) == (15, False)
+
+
+def test_threshold_word_saturates_above_the_top_code():
+    assert threshold_word(48, 15) == (63, False)
+    assert threshold_word(49, 15) == (63, True)
+    assert threshold_word(63, 1) == (63, True)
+
+
+def test_threshold_word_seven_bits_shift_one():
+    # a half-weight seventh bit: THR keeps its step as two codes
+    assert threshold_word(64, 14, bits=7, shift=1) == (92, False)
+    assert threshold_word(99, 14, bits=7, shift=1) == (127, False)
+    assert threshold_word(100, 14, bits=7, shift=1) == (127, True)
+
+
+@pytest.mark.parametrize("code, thr", [(-1, 0), (64, 0), (0, 16), (0, -1)])
+def test_threshold_word_out_of_range_fails(code, thr):
+    with pytest.raises(ValueError):
+        threshold_word(code, thr)
 
 
 def test_thresholds_known_values():
