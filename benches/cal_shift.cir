@@ -24,6 +24,12 @@ vti2 ti2 0 {k2*vdd}
 vti1 ti1 0 {k1*vdd}
 vti0 ti0 0 {k0*vdd}
 
+* THR low: the decision level at the calibrated zero
+vthr3 thr3 0 0
+vthr2 thr2 0 0
+vthr1 thr1 0 0
+vthr0 thr0 0 0
+
 * slow ramps of +-1 mV about zero at 146, 305 and 465 us: up over 50 us, down over 50 us
 vpat vpat 0 pwl(0 0 145u 0 146u -1m 151u -1m 201u 1m 251u -1m
 + 310u -1m 360u 1m 410u -1m 470u -1m 520u 1m 570u -1m)

@@ -46,6 +46,12 @@ vti2 ti2 0 pwl(0 0 {tall-10n} 0 {tall} {vdd})
 vti1 ti1 0 pwl(0 0 {tall-10n} 0 {tall} {vdd})
 vti0 ti0 0 pwl(0 0 {tall-10n} 0 {tall} {vdd})
 
+* THR low: the decision level at the calibrated zero
+vthr3 thr3 0 0
+vthr2 thr2 0 0
+vthr1 thr1 0 0
+vthr0 thr0 0 0
+
 .options method=gear
 .control
 set num_threads=1

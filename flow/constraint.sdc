@@ -24,7 +24,8 @@ set_output_delay -max 300 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# rst_n and en reach the reset synchroniser, cmp the comparator synchroniser: bounded wire, no hold.
-set asynchronous_inputs [get_ports {rst_n en cmp}]
+# rst_n and en reach the reset synchroniser, cmp the comparator synchroniser, thr the two agreeing
+# samples on the free clock: bounded wire, no hold.
+set asynchronous_inputs [get_ports {rst_n en cmp thr[*]}]
 set_max_delay 100 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
