@@ -25,7 +25,8 @@ def count_edges(t, y, level, start, end, error=ValueError):
     if inside.sum() < 10:
         raise error(f"too few points between {start:.6g} and {end:.6g} s")
     times = np.concatenate(([start], t[inside], [end]))
-    if t[0] > start or t[-1] < end or np.max(np.diff(times)) > (end - start) / 10:
+    slack = (end - start) * 1e-9  # a window's end computed in float may pass the run's last point
+    if t[0] > start + slack or t[-1] < end - slack or np.max(np.diff(times)) > (end - start) / 10:
         raise error(f"the samples do not cover {start:.6g} to {end:.6g} s")
     rises, falls = crossings_of(t[inside], np.asarray(y, dtype=float)[inside], level)
     return len(rises) + len(falls)

@@ -34,13 +34,14 @@ ROOT = os.path.dirname(HERE)
 # This file's name shadows the model package on the script's own path entry.
 sys.path[:] = [ROOT] + [p for p in sys.path if os.path.abspath(p or os.curdir) != HERE]
 from model import ber as model_ber  # noqa: E402
-from model import chain, crossings, spread  # noqa: E402
+from model import chain, crossings, spread, threshold  # noqa: E402
 from model.params import ParamError, Params, load, save  # noqa: E402
 from model.search import sar  # noqa: E402
 from model.slicer import Comparator, hysteresis_in_mv, thresholds_mv, untrimmed_mv  # noqa: E402
 
 sys.path.append(HERE)
 import edges  # noqa: E402
+import manchester  # noqa: E402
 import trim  # noqa: E402
 import wrdata  # noqa: E402
 
@@ -50,6 +51,8 @@ GENERATOR = "benches/model.py (the model bench; make model-params copies its tt 
 TRIALS = 10000
 SPREAD_SEED = 1
 STEP_MV = 1.0
+THR_OOK = 14       # the OOK setting: about 1 mV above the calibrated zero
+OOK_ON_MV = 2.0
 
 # the timeline of benches/model_chain.cir (seconds, volts)
 TFIRST = 150e-6
@@ -200,9 +203,12 @@ def fit(figures, folder, corner, run):
     if hyst < 0:
         raise BenchError(f"model_cmp.log: negative hysteresis {hyst:g} mV")
     delay = max(figure(figures, "model_cmp", "delay_up_us"), figure(figures, "model_cmp", "delay_dn_us"))
+    cmp_pole = figure(figures, "model_cmp", "cmp_pole_khz") * 1e3
+    if not cmp_pole > 0:
+        raise BenchError(f"model_cmp.log: comparator pole {cmp_pole:g} Hz")
     return Params(corner=corner, run=run, gain=gain, poles_hz=poles, highpass_hz=highpass,
                   vd0_mv=figure(figures, "trim_chain", "vd0") * 1e3,
-                  trip_mv=[v * 1e3 for v in trips], hyst_mv=hyst, delay_us=delay,
+                  trip_mv=[v * 1e3 for v in trips], hyst_mv=hyst, delay_us=delay, cmp_pole_hz=cmp_pole,
                   noise_freq_hz=list(noise_freq), noise_v_rthz=list(density))
 
 
@@ -231,7 +237,9 @@ def model_figures(params):
     codes, residuals = spread.calibration_spread(params, sigma, TRIALS, SPREAD_SEED)
     stats = spread.summary(residuals)
     f = chain.grid_hz(params)
-    zero_rate = crossings.upcrossing_rate(f, chain.shaped_psd(params, f))
+    decision = chain.decision_psd(params, f)
+    zero_rate = crossings.upcrossing_rate(f, decision)
+    sigma_decision = float(np.sqrt(np.trapezoid(decision, f))) * 1e3
     return {
         "code_model": code,
         "residual_model_mv": residual,
@@ -245,8 +253,28 @@ def model_figures(params):
         "spread_share_over": stats["share_over"],
         "spread_codes": int(len(set(codes.tolist()))),
         "zero_rate_hz": zero_rate,
-        "toggle_rice_hz": crossings.toggle_rate(zero_rate, sigma, residual, hyst_in),
-        "toggle_rate_hz": crossings.toggle_rate(zero_rate, sigma, residual, hyst_in, params.delay_us * 1e-6),
+        "toggle_rice_hz": crossings.toggle_rate(zero_rate, sigma_decision, residual, hyst_in),
+        "toggle_rate_hz": crossings.toggle_rate(zero_rate, sigma_decision, residual, hyst_in,
+                                                params.delay_us * 1e-6),
+        **threshold_figures(params, code),
+    }
+
+
+def threshold_figures(params, code):
+    """THR in the model: the level, false toggles and OOK bit error rate at THR = 1 and at the OOK
+    setting, and the baseline that the high-pass takes from the OOK packet by its end."""
+    levels = threshold.levels_mv(params, code)
+    rates = threshold.toggle_rates_hz(params, levels)
+    log10_ber = threshold.log10_ook_ber(params, levels, OOK_ON_MV)
+    packet = [OOK_ON_MV if chip else 0.0 for chip in manchester.chips()]
+    return {
+        "thr_step_model_mv": float(levels[1] - levels[0]),
+        "toggle_thr1_hz": float(rates[1]),
+        "ook_level_model_mv": float(levels[THR_OOK]),
+        "toggle_ook_hz": float(rates[THR_OOK]),
+        "log10_ber_ook": float(log10_ber[THR_OOK]),
+        "log10_ber_ook_thr0": float(log10_ber[0]),
+        "ook_shift_model_mv": threshold.packet_shift_mv(packet, manchester.CHIP_US * 1e-6, params.highpass_hz),
     }
 
 
@@ -262,6 +290,7 @@ def information(params, windows):
         "hyst_cmp_mv": params.hyst_mv,
         "hyst_in_mv": hysteresis_in_mv(params),
         "delay_us": params.delay_us,
+        "cmp_pole_khz": params.cmp_pole_hz / 1e3,
     }
     for name, window in zip(WINDOW_NAMES, windows):
         info[f"thr_{name}_up_mv"] = window["up_mv"]

@@ -110,6 +110,13 @@ def shaped_psd(params, freq_hz):
     return density_v_rthz(params, freq_hz) ** 2 * shape
 
 
+def decision_psd(params, freq_hz):
+    """The noise that decides OUT's edges: S(f) through the comparator's first stage,
+    S(f) / (1 + (f / f_c)^2). Its second stage is a limiter (its linear range at its input is about
+    1 % of the first stage's swing), so only the first stage's pole filters the crossings."""
+    return shaped_psd(params, freq_hz) / (1 + (np.asarray(freq_hz, dtype=float) / params.cmp_pole_hz) ** 2)
+
+
 def grid_hz(params, f_low=100.0, points=4000):
     """A log grid from f_low to the last .noise frequency."""
     f_high = params.noise_freq_hz[-1]

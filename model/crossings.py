@@ -25,13 +25,14 @@ def toggle_rate(zero_rate, sigma, residual=0.0, hyst=0.0, delay=0.0):
     """OUT's edges per second on noise of standard deviation sigma whose zero up-crossing rate is
     nu0, threshold r and hysteresis h (one unit for sigma, r and h), comparator delay d (s):
 
-        f_toggle = min(2 nu0 exp(-(|r| + h/2)^2 / (2 sigma^2)), 1 / d)
+        f_rice = 2 nu0 exp(-(|r| + h/2)^2 / (2 sigma^2)),   f_toggle = f_rice / (1 + f_rice d)
 
-    Each cycle of OUT takes one crossing of the farther of r + h/2 and r - h/2, so the first term
-    bounds the rate from above (close when h is small against sigma). OUT's edges also lie at least
-    one delay apart, which caps noise far above the comparator's own bandwidth."""
+    Each cycle of OUT takes one crossing of the farther of r + h/2 and r - h/2, so f_rice bounds the
+    rate from above (close when h is small against sigma). After each edge the comparator needs its
+    delay before it can flip again, a dead time that removes the crossings falling inside it and caps
+    the rate at 1 / d."""
     if not sigma > 0:
         raise ValueError(f"sigma must be positive: {sigma!r}")
     far = abs(residual) + hyst / 2
     rice = float(2 * zero_rate * np.exp(-far ** 2 / (2 * sigma ** 2)))
-    return min(rice, 1 / delay) if delay > 0 else rice
+    return rice / (1 + rice * delay) if delay > 0 else rice

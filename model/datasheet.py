@@ -186,11 +186,20 @@ def limit_text(limits, row):
     return f"<= {bounds['max']:g} {unit}".strip()
 
 
-def read_limits():
+def read_limits(name="slicer.limits.toml"):
     import tomllib
-    with open(os.path.join(ROOT, "signoff", "slicer.limits.toml"), "rb") as handle:
+    with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
         data = tomllib.load(handle)
     return {spec["name"]: spec for spec in data["spec"]}
+
+
+def own_rows():
+    """The project's own rows (signoff/slicer.toml, unlocked): (row, label, digits)."""
+    return [(name, spec["about"], OWN_DIGITS.get(spec.get("unit", ""), 2))
+            for name, spec in read_limits("slicer.toml").items()]
+
+
+OWN_DIGITS = {"mV": 3, "ms": 2, "": 2}
 
 
 def cell(entries, digits):
@@ -202,9 +211,9 @@ def cell(entries, digits):
     return f"{num(min(values), digits)} to {num(max(values), digits)}"
 
 
-def results_table(values, limits, signoff=None):
+def results_table(values, limits, signoff=None, rows=ROWS):
     lines = ["| Figure | Limit | tt | ss | ff | Netlist |", "|---|---|---|---|---|---|"]
-    for row, label, digits in ROWS:
+    for row, label, digits in rows:
         if row not in values:
             lines.append(f"| {label} | {limit_text(limits, row)} | not measured in this run | | | |")
             continue
@@ -271,6 +280,8 @@ def document(signoff, rdet, shift):
                "schematics, **model** for the Python model, **RTL** for the logic's benches and "
                "**stock flow** for the routed logic. A range is the spread over mismatch samples.\n")
     out.append(results_table(values, limits, signoff) + "\n")
+    out.append("The project's own rows for the slicer in the field (unlocked, from the same run):\n")
+    out.append(results_table(values, read_limits("slicer.toml"), signoff, own_rows()) + "\n")
     out.append("## Offset\n")
     out.append("The untrimmed offset is what the calibration must cancel, and the residual is what it "
                "leaves. Both are referred to the input, from the same ten mismatch samples at tt.\n")
@@ -359,6 +370,8 @@ def document(signoff, rdet, shift):
                "simulated: the model takes the RUN state's noise from .noise for its decisions. With no "
                "carrier present OUT toggles on noise (see the curves below); the stage ahead must remove "
                "the envelope's mean, and a wake-up decision should not rest on a single toggle.\n")
+    out.append(threshold_section(signoff))
+    out.append(field_section(signoff))
     out.append("## Supply current and calibration timing\n")
     out.append(f"The supply current with the clock stopped is {num(idle['idd_ua'], 2)} uA at tt and 1.8 V, "
                "the 200 nA reference included, the worst of the calibrated zero and +-0.1 mV at the "
@@ -369,6 +382,81 @@ def document(signoff, rdet, shift):
     out.append(read_text(os.path.join(ROOT, "doc", "design_notes.md")))
     return "\n".join(out).rstrip() + "\n"
 
+
+def threshold_section(signoff):
+    quiet = corner_figures(signoff, "quiet", ["thr0_mv", "thr1_mv", "thr_step_mv", "thr_ook_mv", "edges_thr0",
+                                              "edges_thr1", "edges_ook", "model_edges_thr0", "model_edges_thr1",
+                                              "model_edges_ook", "sigma_uv", "cmp_pole_khz"])
+    ook = corner_figures(signoff, "pattern", ["ook_chips_right", "ook_shift_mv"])
+    _, model_folder = model_run(signoff)
+    model = figures(model_folder, ["toggle_rate_hz", "toggle_thr1_hz", "toggle_ook_hz", "ook_level_model_mv",
+                                   "log10_ber_ook", "log10_ber_ook_thr0", "ook_shift_model_mv"])
+    out = ["## Threshold pins and an OOK envelope\n",
+           "After the search the logic adds THR[3:0] trim codes to the calibrated code and holds the sum "
+           "at code 63 (THR_SAT high). One THR step is one trim step, "
+           + ", ".join(f"{num(quiet[c]['thr_step_mv'], 3)} mV" for c in CORNERS)
+           + " at the input (tt, ss, ff; quiet bench, from the thresholds at THR = 0 and 1). THR is "
+           "sampled on the free CLK and applied when two successive samples agree, on the third CLK "
+           "rise, without a new search; so CLK must run for a THR change to be seen. THR = 0 is the "
+           "specification's slicer, where every row of the specification is measured.\n",
+           "An envelope detector gives a unipolar envelope: 0 with the carrier off and V with it on. "
+           f"For V = 2 mV, THR = {THR_OOK} puts the decision level near 1 mV above the calibrated zero, "
+           "the OOK setting. With THR = 0 every off chip would sit on the decision level and read as "
+           "noise makes it.\n",
+           "| Figure | tt | ss | ff | Source |", "|---|---|---|---|---|"]
+    row = lambda label, key, digits, source: out.append(  # noqa: E731
+        f"| {label} | " + " | ".join(num(quiet[c][key], digits) for c in CORNERS) + f" | {source} |")
+    row("Decision level at THR = 0 (mV)", "thr0_mv", 3, "quiet, slow ramps")
+    row("Decision level at THR = 1 (mV)", "thr1_mv", 3, "quiet, slow ramps")
+    row(f"Decision level at THR = {THR_OOK} (mV)", "thr_ook_mv", 3, "quiet, from the two above")
+    row("OUT edges in 1 ms, no carrier, THR = 0", "edges_thr0", 0, "quiet, transistors")
+    row("the model's count", "model_edges_thr0", 0, "quiet, model")
+    row("OUT edges in 1 ms, no carrier, THR = 1", "edges_thr1", 0, "quiet, transistors")
+    row("the model's count", "model_edges_thr1", 0, "quiet, model")
+    row(f"OUT edges in 1 ms, no carrier, THR = {THR_OOK}", "edges_ook", 0, "quiet, transistors")
+    row("Noise at the comparator's first stage (uV rms)", "sigma_uv", 1, "quiet, model")
+    out.append("| OOK pattern, chips right of 16 | " + " | ".join(num(ook[c]["ook_chips_right"], 0) for c in CORNERS)
+               + " | pattern, transistors |")
+    out.append("| Baseline shift at the OOK packet's end (mV) | " + " | ".join(num(ook[c]["ook_shift_mv"], 3) for c in CORNERS)
+               + " | pattern, transistors |\n")
+    out.append("The quiet bench injects the chain's own input-referred noise (its RUN .noise, as a seeded "
+               "waveform, since ngspice's devices are silent in transient) and counts OUT's edges over 1 ms "
+               "at each setting. The model counts Rice's level crossings of the same spectrum through the "
+               "fitted chain and the comparator's first stage (its second stage is a limiter), at the "
+               "transistors' decision levels. At tt the model gives "
+               f"{model['toggle_rate_hz']:.2g}, {model['toggle_thr1_hz']:.2g} and {model['toggle_ook_hz']:.2g} "
+               f"edges a second at THR = 0, 1 and {THR_OOK}, and an OOK bit error rate of "
+               f"1e{model['log10_ber_ook']:.0f} at the OOK setting against 1e{model['log10_ber_ook_thr0']:.1f} "
+               f"at THR = 0 (level {num(model['ook_level_model_mv'], 3)} mV). The stage's high-pass moves "
+               f"the packet's baseline toward its mean, {num(model['ook_shift_model_mv'], 3)} mV by the "
+               "16th chip in the model.\n")
+    out.append("![False toggles and OOK bit errors against THR](model_thr.png)\n")
+    out.append("OUT's edges with no carrier and the OOK bit error rate against THR (model at tt).\n")
+    return "\n".join(out)
+
+
+def field_section(signoff):
+    overload = corner_figures(signoff, "overload", ["recovery_ms"])
+    tau = corner_figures(signoff, "tau", ["tau_ms"])
+    cm = corner_figures(signoff, "cal", ["cm_margin_mv"])
+    out = ["## Overload and common-mode steps\n",
+           "A nearby transmitter drives the stage into its rails. The feedback's DC path across each Cf "
+           "brings the output back to its calibrated state with the time constant tau, which also sets "
+           "the stage's high-pass. After a +-200 mV Manchester burst the +-1 mV pattern follows at once, "
+           "and every chip is right again from the recovery time (overload bench). A common-mode step "
+           "of the detector of +-50 mV in RUN leaves the +-1 mV input at least the margin below from the "
+           "threshold, referred to the input (cal bench).\n",
+           "| Figure | tt | ss | ff | Bench |", "|---|---|---|---|---|",
+           "| Recovery after a +-200 mV burst (ms) | " + " | ".join(num(overload[c]["recovery_ms"], 2) for c in CORNERS)
+           + " | overload |",
+           "| tau of the feedback's DC path (ms) | " + " | ".join(num(tau[c]["tau_ms"], 2) for c in CORNERS) + " | tau |",
+           "| Common-mode step margin (mV) | " + " | ".join(num(cm[c]["cm_margin_mv"], 3) for c in CORNERS)
+           + " | cal |\n",
+           "The ten mismatch samples of each row are in the table of the project's own rows above.\n"]
+    return "\n".join(out)
+
+
+THR_OOK = 14
 
 TEXT_INTRO = """# gwaro-slicer datasheet
 
@@ -390,11 +478,13 @@ TEXT_PINS = """## Pins
 | INP, INN | input | detector's common mode | chain input, from the envelope detector |
 | VREF | input | VDD/2 | comparator threshold and CMFB target (gates only) |
 | IBIAS | input | 200 nA into the pin | reference current |
-| CLK | input | 1 MHz | calibration clock, gated off inside the IP after DONE |
+| CLK | input | 1 MHz | calibration clock, gated off inside the IP after DONE; also samples THR, so it must run for a THR change to be seen |
 | RST_N | input | logic | power-on reset, asserted at once, released through a 2-flop synchroniser |
 | EN | input | logic | low holds the chain in START with DONE low and the clock stopped; rising starts a calibration |
 | OUT | output | logic | 1 when V(INP) - V(INN) is above the calibrated threshold |
 | DONE | output | logic | calibration finished, trim word held |
+| THR[3:0] | input | logic | decision level in trim steps above the calibrated zero (0: the specification's slicer); sampled on CLK |
+| THR_SAT | output | logic | the calibrated code plus THR is held at code 63 |
 | TRIM_OVR, TRIM_IN[5:0] | input | logic | test mode: the trim word from the pins |
 """
 
@@ -413,7 +503,8 @@ TEXT_CONDITIONS = """## Operating conditions
 EN must rise only after VDD is within 1.62 to 1.98 V and settled. The search stores the offset at the
 supply it runs at, so a calibration during a slow supply ramp (EN tied to VDD through an RC) leaves a
 residual that moves once VDD settles (design review R17). The IP decides the sign of its differential
-input against the calibrated zero; removing the envelope's mean belongs to the stage ahead.
+input against the calibrated zero plus THR steps; for an OOK envelope THR sets the level between the
+off and on levels.
 """
 
 TEXT_TIMING = """| Phase | Cycles | cal_short | cal_reset | ota_hold |

@@ -22,6 +22,7 @@ class Params:
     trip_mv: list                 # comparator trip at its input, one per trim code
     hyst_mv: float                # comparator hysteresis at its input
     delay_us: float               # comparator delay at 1 LSB of overdrive
+    cmp_pole_hz: float            # comparator's first stage, -3 dB at its trip point
     noise_freq_hz: list = field(default_factory=list)
     noise_v_rthz: list = field(default_factory=list)  # input-referred density
     shift_mv_per_100mv: float = 0.0   # residual shift with the supply after calibration
@@ -71,6 +72,7 @@ def load(path):
         trip_mv=_numbers(data, "trip_mv", path, length=CODES),
         hyst_mv=_number(data, "hyst_mv", path),
         delay_us=_number(data, "delay_us", path, positive=True),
+        cmp_pole_hz=_number(data, "cmp_pole_hz", path, positive=True),
         noise_freq_hz=_numbers(data, "noise_freq_hz", path, positive=True),
         noise_v_rthz=_numbers(data, "noise_v_rthz", path),
         shift_mv_per_100mv=_number(data, "shift_mv_per_100mv", path) if "shift_mv_per_100mv" in data else 0.0,

@@ -9,13 +9,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model import ber, chain, spread  # noqa: E402
+from model import ber, chain, spread, threshold  # noqa: E402
 from model.params import ParamError, load  # noqa: E402
-from model.slicer import hysteresis_in_mv, thresholds_mv  # noqa: E402
+from model.search import sar  # noqa: E402
+from model.slicer import Comparator, hysteresis_in_mv, thresholds_mv  # noqa: E402
 
 SIZE = (6, 4)
 DPI = 100
 STEPS_MV = np.linspace(0.5, 3.0, 26)
+OOK_ON_MV = 2.0
 
 
 def figure(title):
@@ -34,14 +36,16 @@ def save(fig, folder, name):
 
 
 def draw(params, folder):
-    """Writes the five PNGs; returns their paths."""
+    """Writes the six PNGs; returns their paths."""
     label = f"model, {params.corner}"
     paths = []
     f = np.geomspace(100.0, params.noise_freq_hz[-1], 400)
 
     # GAIN
     fig, axis = figure(f"Gain from the detector's source ({label})")
-    axis.semilogx(f, 20 * np.log10(np.abs(chain.response(params.gain, params.poles_hz, f))))
+    f_gain = np.geomspace(params.highpass_hz / 10, params.noise_freq_hz[-1], 400)
+    axis.semilogx(f_gain, 20 * np.log10(np.abs(chain.response(params.gain, params.poles_hz, f_gain,
+                                                               params.highpass_hz))))
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
     paths.append(save(fig, folder, "model_gain.png"))
@@ -77,6 +81,20 @@ def draw(params, folder):
     axis.set_xlabel("differential step (mV)")
     axis.set_ylabel("log10 BER")
     paths.append(save(fig, folder, "model_ber.png"))
+
+    # THRESHOLD PINS
+    comparator = Comparator(params)
+    code = sar(lambda c: comparator.decide(0.0, c))
+    levels = threshold.levels_mv(params, code)
+    rates = threshold.toggle_rates_hz(params, levels)
+    fig, axis = figure(f"No carrier and OOK at {OOK_ON_MV:g} mV against THR ({label})")
+    shown = rates > 1e-3
+    axis.semilogy(threshold.THR_VALUES[shown], rates[shown], "o-", label="OUT edges a second, no carrier")
+    axis.semilogy(threshold.THR_VALUES, 10 ** np.maximum(threshold.log10_ook_ber(params, levels, OOK_ON_MV), -30),
+                  "s-", label="OOK bit error rate (floor 1e-30)")
+    axis.set_xlabel("THR")
+    axis.legend(fontsize=8)
+    paths.append(save(fig, folder, "model_thr.png"))
     return paths
 
 

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import ber, chain, crossings, spread  # noqa: E402
+from model import ber, chain, crossings, spread, threshold  # noqa: E402
 from model.params import ParamError, load  # noqa: E402
 from model.search import sar, threshold_word  # noqa: E402
 from model.slicer import Comparator, thresholds_mv  # noqa: E402
@@ -181,8 +181,9 @@ def test_toggle_rate_known_values():
     expected = 2 * 1000.0 * math.exp(-1.125)
     assert crossings.toggle_rate(1000.0, 1.0, 1.0, 1.0) == pytest.approx(expected, rel=1e-12)
     assert crossings.toggle_rate(1000.0, 1.0, -1.0, 1.0) == pytest.approx(expected, rel=1e-12)
-    # a comparator delay of 10 ms caps it at 100 edges a second
-    assert crossings.toggle_rate(1000.0, 1.0, 0.0, 0.0, delay=0.01) == pytest.approx(100.0)
+    # a dead time of 10 ms after each edge: 2000 / (1 + 2000 x 0.01) edges a second, never above 100
+    assert crossings.toggle_rate(1000.0, 1.0, 0.0, 0.0, delay=0.01) == pytest.approx(2000 / 21, rel=1e-12)
+    assert crossings.toggle_rate(1e9, 1.0, 0.0, 0.0, delay=0.01) == pytest.approx(100.0, rel=1e-6)
 
 
 # CHAIN RESPONSE AND NOISE
@@ -444,3 +445,56 @@ def test_highpass_baseline_one_tau():
     assert 0.5 < balanced[-1] < 0.65
     with pytest.raises(ParamError):
         chain.highpass_baseline([1.0], 1e-6, 0.0)
+
+
+# THRESHOLD PINS
+
+def test_levels_follow_thr_and_hold_at_the_top():
+    params = load(KNOWN)
+    levels = threshold.levels_mv(params, 34)
+    # thr(c) = (-44.1 + 1.4 c - 4) / 20: 0.07 mV a step from -0.025 mV at code 34
+    assert levels[0] == pytest.approx(-0.025, abs=1e-9)
+    assert levels[14] == pytest.approx(-0.025 + 14 * 0.07, abs=1e-9)
+    top = threshold.levels_mv(params, 60)
+    assert top[3] == pytest.approx(2.005, abs=1e-9)
+    assert top[15] == pytest.approx(2.005, abs=1e-9)
+    with pytest.raises(ValueError):
+        threshold.levels_mv(params, 64)
+
+
+def test_toggle_rate_falls_with_thr():
+    params = load(KNOWN)
+    rates = threshold.toggle_rates_hz(params, threshold.levels_mv(params, 34))
+    assert np.all(np.diff(rates[:8]) < 0)
+    f = chain.grid_hz(params)
+    psd = chain.decision_psd(params, f)
+    sigma = float(np.sqrt(np.trapezoid(psd, f))) * 1e3
+    zero = crossings.upcrossing_rate(f, psd)
+    # the level below zero counts as far as the same level above it
+    assert threshold.toggle_rates_hz(params, [-0.3])[0] == pytest.approx(
+        crossings.toggle_rate(zero, sigma, 0.3, 0.04, 2e-6), rel=1e-12)
+
+
+def test_ook_ber_against_thr_known_value():
+    params = load(KNOWN)
+    sigma = chain.noise_sigma_mv(params)
+    log10 = threshold.log10_ook_ber(params, [1.9], 2.0)[0]
+    # near the on level only on chips err, at Q((2 - 1.9 + h/2) / sigma) / 2 with h = 0.04 mV
+    expect = math.log10(0.25 * math.erfc((0.1 + 0.02) / sigma / math.sqrt(2)))
+    assert log10 == pytest.approx(expect, abs=1e-6)
+    assert threshold.log10_ook_ber(params, [0.1], 2.0)[0] == pytest.approx(expect, abs=1e-6)
+
+
+def test_packet_shift_one_chip_and_sign():
+    tau = 1e-3
+    shift = threshold.packet_shift_mv([2.0], tau, 1 / (2 * math.pi * tau))
+    assert shift == pytest.approx(2.0 * (1 - math.exp(-1)), rel=1e-9)
+    assert threshold.packet_shift_mv([-2.0], tau, 1 / (2 * math.pi * tau)) == pytest.approx(-shift)
+
+
+def test_decision_noise_takes_the_comparator_pole():
+    params = load(KNOWN)
+    f = np.array([1e3, 100e3, 1e6])
+    ratio = chain.decision_psd(params, f) / chain.shaped_psd(params, f)
+    # f_c = 100 kHz: 1 / (1 + (f / f_c)^2)
+    assert ratio == pytest.approx([1 / 1.0001, 0.5, 1 / 101], rel=1e-9)

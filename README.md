@@ -148,7 +148,10 @@ reads) and `make datasheet` remakes doc/datasheet.md and its PNGs after `make si
 The project needs **`signoff`**, its sign-off command (`signoff help`): it runs the benches at the
 three corners and ten fixed-seed mismatch samples, checks the drawn cells (DRC, LVS, extraction)
 and judges every row. Only its last line **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
-everything that failed stands in signoff/pending.
+everything that failed stands in signoff/pending. Run it as `make signoff` (every configuration in
+signoff/, after `make all`). `signoff run signoff/slicer.toml` from a plain shell also works once
+`make all` has made build/venv, since each command bench and post script names
+build/venv/bin/python3 itself (design review R30).
 
 ## Layout of the repository
 
