@@ -6,17 +6,35 @@ cal: calibration from a supply ramp with the logic in the loop, then the residua
 * to +1 mV and down again. The residual offset is the mean of the input at OUT's rising and falling
 * edges on the ramps (referred to the detector's source); their difference is the hysteresis plus the
 * chain's lag on the ramp, printed as information.
-* Figures: time_us (EN to DONE), residual_mv, code, hyst_mv (info), upstep_us (info).
+* Then the common-mode steps in RUN (design review R31): with the input held at -1 mV and then at
+* +1 mV, the detector's common mode steps by -50 mV and back and by +50 mV and back, with 1 us edges,
+* each held 50 us. The deck writes the stage's output, the input, the step and OUT (cm_step.txt); the
+* post script benches/cm_step.py refers the stage output to the threshold seen on the ramps.
+* Figures: time_us (EN to DONE), residual_mv, code, hyst_mv (info), upstep_us (info); from the post
+* script cm_margin_mv and cm_out_edges.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param clock_pulses=0
 .include chain_fixture.inc
-.include chain_static.inc
-vpat vpat 0 pwl(0 0 150u 0 151u -1m 165u -1m 166u 1m 180u 1m 181u -1m 195u -1m 245u 1m 250u 1m 300u -1m)
+
+* chain_static.inc with its vcmove line replaced by the common-mode steps, in the same order
+vmove vmove 0 0
+vcmove vcmove 0 pwl(0 0 303u 0 304u -50m 353u -50m 354u 0 363u 0 364u 50m 413u 50m 414u 0
++ 433u 0 434u -50m 483u -50m 484u 0 493u 0 494u 50m 543u 50m 544u 0)
+vovr ovr 0 0
+vti5 ti5 0 0
+vti4 ti4 0 0
+vti3 ti3 0 0
+vti2 ti2 0 0
+vti1 ti1 0 0
+vti0 ti0 0 0
+
+vpat vpat 0 pwl(0 0 150u 0 151u -1m 165u -1m 166u 1m 180u 1m 181u -1m 195u -1m 245u 1m 250u 1m 300u -1m
++ 423u -1m 424u 1m)
 .options method=gear
 .control
 set num_threads=1
-save v(out) v(done) v(vpat) v(half) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 20n 300u 0 0.2u
+save v(out) v(done) v(vpat) v(half) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vcmove) v(xdut.outp) v(xdut.outn)
+tran 20n 553u 0 0.2u
 let h = v(half)[0]
 meas tran t_done when v(done)=$&h rise=1
 meas tran t_upstep when v(out)=$&h rise=1 from=166u to=180u
@@ -40,5 +58,8 @@ echo "residual_mv = $&residual_mv"
 echo "code = $&code"
 echo "hyst_mv = $&hyst_mv"
 echo "upstep_us = $&upstep_us"
+let vd = v(xdut.outp) - v(xdut.outn)
+set wr_singlescale
+wrdata cm_step.txt vd v(vpat) v(vcmove) v(out)
 .endc
 .end
