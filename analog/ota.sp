@@ -7,10 +7,14 @@
 * headroom ss: VCM 0.80 V, VGS 0.48 V (VT 0.56 V with VSB 0.32 V), VDS 0.69 V against VDSsat 0.04 V
 XM1 D1 XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=33.6 L=2 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78
 XM2 D2 XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=33.6 L=2 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78
-* start-up kickers, nfet_01v8_lvt W=1 L=1, gate at VREF: 23 nA each at the op (ss)
+* start-up kickers, nfet_01v8_lvt W=8 L=1, gate at VBN, not VREF: at the op their VGS lies 0.20 V
+* (ss) to 0.47 V (ff) below the pair's, so a common-mode step at XP/XN cannot turn them on (design review R31).
+* At the op 0.35 nA each (ss), 1.8 nA after XP/XN fall 46 mV, 14 pA (tt), 1 pA (ff).
+* With XP/XN at 0 V they take the tail at VGS = VBN - 0.10 V: 0.90 uA each (0.87 W=4, 0.63 W=1)
+* against the fixed loads' 0.8 uA, in START and RUN alike.
 * headroom ss: VDS 0.69 V against VDSsat 0.04 V (same drain and source as the pair)
-XMK1 D1 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK2 D2 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK1 D1 VBN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK2 D2 VBN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * tail: 10 bias units, nfet_01v8 W=2 L=2 at 0.1 uA/um: gm/ID 21.7 /V, gm/gds 167, VGS 0.556 V
 * (ss 0.596 V): 2.0 uA, ratio 10 from the bias diode.
 * headroom ss: VDS 0.32 V (TAIL = VCM - VGS(pair)) against VDSsat 0.05 V: 0.27 V margin
@@ -25,8 +29,9 @@ XMT8 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.
 XMT9 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT10 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fixed loads: 4 bias units per side, pfet_01v8 W=2 L=2 at 0.1 uA/um: gm/ID 15.7 /V, gm/gds 1125,
-* |VGS| 1.029 V (ss 1.087 V): 0.8 uA, less than the 1.0 uA the pair and kicker pull, so that the
-* kickers can always pull D1/D2 down (start-up). gds 5 nS each: the load barely loads D1.
+* |VGS| 1.029 V (ss 1.087 V): 0.8 uA, less than the 1.0 uA the pair pulls and the 0.9 uA of a
+* kicker with the pair off, so that the kickers can always pull D1/D2 down (start-up). gds 5 nS
+* each: the load barely loads D1.
 * headroom ss: |VDS| = VSG(M5) = 0.61 V against VDSsat 0.08 V
 XML1A D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML1B D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
