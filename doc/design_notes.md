@@ -33,8 +33,11 @@ second stage and 0.4 uA in the CMFB, all from 200 nA bias units.
   crossover falls from about 20 MHz to 0.52 to 0.71 MHz, and Rz in series with Ch puts a zero near
   0.5 MHz that cancels the START second pole: START phase margin 91, 101 and 78 degrees.
 - Start-up: with both outputs and inputs at 0 V the reset switches hold the pair off, a latch. The
-  kickers XMK1 and XMK2 (gates at VREF) take the tail when the inputs fall well below VREF and pull
-  D1 and D2 down, which turns the second stage on (doc/failures/ota-startup-lockup.md).
+  kickers XMK1 and XMK2 take the tail when the inputs fall well below VREF and pull D1 and D2 down,
+  which turns the second stage on (doc/failures/ota-startup-lockup.md). Their gates are on VBN, 0.20
+  to 0.47 V below the pair's common mode, so that they stay off at the operating point and a
+  common-mode step at XP/XN moves no current through them (design review R31,
+  doc/failures/ota-kicker-cm-step.md).
 - CMFB: 4 MOhm res_high_po sense resistors, each bypassed by 150 fF, so their spread capacitance
   cannot make a pole (design review R15). VCMS drives XMC1 against VREF and XMC3 mirrors the result
   into 0.2 uA of the 1.0 uA load of each side. Output common mode 0.887 V (tt), 0.801 V (ss),

@@ -15,3 +15,6 @@ CMFB-controlled part is off in that state, so D1/D2 fall and the second stage tu
 operating point each kicker takes 2.3 % of the tail (gm1 about 2 % lower). The operating point then
 comes out at the right state at all three corners, in START and RUN. The startup bench (supply ramp)
 is the check that covers the transient; it was not run here.
+
+**Later:** the kickers' gates moved to VBN and their width to 8 um, since at VREF a common-mode step
+turned them on in RUN (doc/failures/ota-kicker-cm-step.md).
