@@ -18,3 +18,10 @@ and they are W=8 instead of W=1. At the operating point each takes 0.35 nA (ss),
 VGS = VBN - 0.1 V: 0.90 uA each against the fixed loads' 0.8 uA, so the all-low state is no DC
 solution in START or in RUN, whatever path XP/XN have to the outputs. At W=1 with the gates on VBN a
 kicker took only 0.63 uA there, and the RUN operating point of the OTA latched at 0 V.
+
+**Checked:** the same bench, ten samples at each corner with the new kickers: cm_margin_mv 0.908 to
+0.995 mV at tt, 0.897 to 0.972 mV at ss_1v62_0c and 0.909 to 0.984 mV at ff_1v98_70c, no OUT edge
+in any step window; ff sample 10 keeps 0.962 mV. With a 10 GOhm resistor added across each Cf by hand
+(a DC path of tau about 1.5 ms), ff sample 10 keeps 0.864 mV. The RUN operating point started from
+the all-low state returns to the normal one at every corner. Start-up settles in 22.3, 20.1 and
+25.7 us (tt, ss, ff).
