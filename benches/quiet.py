@@ -8,7 +8,7 @@ input-referred noise is injected as a seeded waveform at the detector's source:
                          that the waveform is drawn from, and the chain's response for the model
     quiet_chain.cir      the chain with the logic: calibration, slow ramps at THR = 0 and 1 (the
                          input-referred thresholds), then the noise for one window each at THR = 0,
-                         1 and the OOK setting, OUT's edges counted over the window's last TCOUNT
+                         1 and the OOK setting, OUT's edges counted over the window's last TCOUNTS
     model_cmp.cir        the comparator's hysteresis, its first stage's pole at the trip point and
                          its delay (the model bench's deck), beside the chain run
 
@@ -49,9 +49,15 @@ TRAMP = 100e-6
 VSPAN = 0.4e-3
 TWIN = 2 * THOLD + 2 * TRAMP
 TNOISE = TFIRST + 2 * TWIN + 20e-6
-TWINDOW = 1.05e-3
-TCOUNT = 1.0e-3
-TSTOP = TNOISE + 3 * TWINDOW
+# Each window settles for TSETTLE after THR changes, then counts. Counts over 1 ms at THR = 0 and 1
+# scattered by up to 1.8 times between two windows at levels of equal size (ss: 24 and 44), so those
+# two count over 2 ms; the OOK window counts over 1 ms.
+TSETTLE = 50e-6
+TCOUNTS = (2.0e-3, 2.0e-3, 1.0e-3)
+WINDOW_ENDS = tuple(TNOISE + sum(TSETTLE + c for c in TCOUNTS[:k + 1]) for k in range(3))
+TSTOP = WINDOW_ENDS[-1]
+# The waveform's step: the transistors' count depends on the noise above 1 MHz, which the model's
+# poles call negligible (doc/failures/quiet-noise-step.md), so the step stays at 0.2 us.
 DT = 0.2e-6
 WINDOW_THR = (0, 1, THR_OOK)
 WINDOW_NAMES = ("thr0", "thr1", "ook")
@@ -108,7 +114,7 @@ def injected_psd(freq_hz, noise_freq_hz, noise_v_rthz, dt):
 def thr_sources():
     """THR's four pins as PWL sources: 0, then 1 in the second ramp window, 0 again for the first
     noise window, 1 for the second and the OOK setting for the third."""
-    changes = [(TFIRST + TWIN, 1), (TFIRST + 2 * TWIN, 0), (TNOISE + TWINDOW, 1), (TNOISE + 2 * TWINDOW, THR_OOK)]
+    changes = [(TFIRST + TWIN, 1), (TFIRST + 2 * TWIN, 0), (WINDOW_ENDS[0], 1), (WINDOW_ENDS[1], THR_OOK)]
     lines = []
     for bit in reversed(range(THR_BITS)):
         points = ["0 0"]
@@ -124,8 +130,9 @@ def thr_sources():
 
 def timeline():
     return {"@TFIRST@": f"{TFIRST:.9g}", "@THOLD@": f"{THOLD:.9g}", "@TRAMP@": f"{TRAMP:.9g}",
-            "@VSPAN@": f"{VSPAN:.9g}", "@TNOISE@": f"{TNOISE:.9g}", "@TWINDOW@": f"{TWINDOW:.9g}",
-            "@THROOK@": str(THR_OOK), "@TSTOP@": f"{TSTOP:.9g}", "@THR@": thr_sources()}
+            "@VSPAN@": f"{VSPAN:.9g}", "@TNOISE@": f"{TNOISE:.9g}",
+            "@THROOK@": str(THR_OOK), "@TSTOP@": f"{TSTOP:.9g}", "@DT@": f"{DT:.9g}",
+            "@THR@": thr_sources()}
 
 
 def deck_text(name, header, netlist, schematics=()):
@@ -169,7 +176,7 @@ def read_noise(path):
 def chain_edges(rows, vdd):
     """From quiet_chain.txt (time and value of vpat, out, done): the input-referred thresholds at
     THR = 0 and 1 (mV, the mean of the input at OUT's rising and falling edges on the ramps) and
-    OUT's edges in each noise window's last TCOUNT."""
+    OUT's edges in each noise window's counting time (TCOUNTS)."""
     data = np.array(rows, dtype=float)
     if data.ndim != 2 or data.shape[1] != 6:
         raise BenchError("quiet_chain.txt needs 6 columns: time and value of vpat, out, done")
@@ -195,14 +202,14 @@ def chain_edges(rows, vdd):
         thresholds.append({"mv": mean * 1e3, "up_mv": up * 1e3, "down_mv": down * 1e3})
     counts = []
     for k in range(3):
-        end = TNOISE + (k + 1) * TWINDOW
-        counts.append(edges.count_edges(t, out, half, end - TCOUNT, end, BenchError))
+        end = WINDOW_ENDS[k]
+        counts.append(edges.count_edges(t, out, half, end - TCOUNTS[k], end, BenchError))
     return thresholds, counts
 
 
 def model_edges(poles_hz, highpass_hz, cmp_pole_hz, noise_freq, density, hyst_in_mv, delay_us, thresholds_mv,
                 f_low, f_high):
-    """The model's edges in TCOUNT at each threshold (mV at the input), for the injected spectrum
+    """The model's edges in each window's counting time at its threshold (mV at the input), for the injected spectrum
     shaped by the chain's fitted response and the comparator's first stage (model/chain.py,
     decision_psd); also sigma (mV) and the zero up-crossing rate."""
     f = np.geomspace(f_low, f_high, 4000)
@@ -210,8 +217,8 @@ def model_edges(poles_hz, highpass_hz, cmp_pole_hz, noise_freq, density, hyst_in
     shaped = injected_psd(f, noise_freq, density, DT) * shape
     sigma_mv = float(np.sqrt(np.trapezoid(shaped, f))) * 1e3
     zero_rate = crossings.upcrossing_rate(f, shaped)
-    counts = [crossings.toggle_rate(zero_rate, sigma_mv, r, hyst_in_mv, delay_us * 1e-6) * TCOUNT
-              for r in thresholds_mv]
+    counts = [crossings.toggle_rate(zero_rate, sigma_mv, r, hyst_in_mv, delay_us * 1e-6) * span
+              for r, span in zip(thresholds_mv, TCOUNTS)]
     return counts, sigma_mv, zero_rate
 
 
@@ -282,7 +289,7 @@ def main():
         "thr0_mv": thresholds[0]["mv"], "thr1_mv": thresholds[1]["mv"], "thr_step_mv": step,
         "thr_ook_mv": levels[2], "sigma_uv": sigma_mv * 1e3, "zero_rate_hz": zero_rate, "gain": gain,
         "hyst_in_uv": hyst_in_mv * 1e3, "delay_us": delay_us,
-        "cmp_pole_khz": cmp_figures["cmp_pole_khz"], "window_ms": TCOUNT * 1e3,
+        "cmp_pole_khz": cmp_figures["cmp_pole_khz"], "window_ms": TCOUNTS[0] * 1e3, "window_ook_ms": TCOUNTS[2] * 1e3,
     })
     for name, value in result.items():
         if not math.isfinite(value):

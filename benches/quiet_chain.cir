@@ -21,7 +21,6 @@ quiet: OUT's edges on the chain's own noise with no carrier, at THR = 0, 1 and t
 .param vspan=@VSPAN@
 .param twin={2*thold+2*tramp}
 .param tnoise=@TNOISE@
-.param twindow=@TWINDOW@
 .param throok=@THROOK@
 
 * ENVELOPE: two ramp windows, then the noise from tnoise
@@ -52,7 +51,7 @@ vti0 ti0 0 0
 .control
 set num_threads=1
 save v(vpat) v(out) v(done)
-tran 20n @TSTOP@ 0 0.2u
+tran 20n @TSTOP@ 0 @DT@
 wrdata quiet_chain.txt v(vpat) v(out) v(done)
 .endc
 .end

@@ -21,7 +21,7 @@ STEP = 0.2e-6
 
 def timeline_rows(thresholds_mv=(-0.03, 0.04), lag_mv=0.02, edges_in=(10, 4, 0)):
     """quiet_chain.txt as the deck writes it: DONE high from 140 us, the two ramp windows with OUT
-    switching at threshold +- lag, then OUT toggling edges_in[k] times in window k's last TCOUNT."""
+    switching at threshold +- lag, then OUT toggling edges_in[k] times in window k's counting time."""
     t = np.arange(0.0, quiet.TSTOP + STEP / 2, STEP)
     vin = np.zeros_like(t)
     out = np.zeros_like(t)
@@ -40,9 +40,9 @@ def timeline_rows(thresholds_mv=(-0.03, 0.04), lag_mv=0.02, edges_in=(10, 4, 0))
     gap = (t >= quiet.TFIRST + 2 * quiet.TWIN) & (t < quiet.TNOISE)
     vin[gap] = -quiet.VSPAN
     for k, count in enumerate(edges_in):
-        end = quiet.TNOISE + (k + 1) * quiet.TWINDOW
+        end = quiet.WINDOW_ENDS[k]
         for j in range(count):
-            at = end - quiet.TCOUNT + (j + 0.5) * quiet.TCOUNT / max(count, 1)
+            at = end - quiet.TCOUNTS[k] + (j + 0.5) * quiet.TCOUNTS[k] / max(count, 1)
             out[t >= at] = VDD - out[np.searchsorted(t, at) - 1]
     done = np.where(t >= 140e-6, VDD, 0.0)
     return [(a, b, a, c, a, d) for a, b, c, d in zip(t, vin, out, done)]
@@ -93,8 +93,8 @@ def test_thr_sources_follow_the_timeline():
     lines = quiet.thr_sources().splitlines()
     assert [line.split()[0] for line in lines] == ["vthr3", "vthr2", "vthr1", "vthr0"]
     expect = [(quiet.TFIRST + quiet.TWIN / 2, 0), (quiet.TFIRST + 1.5 * quiet.TWIN, 1),
-              (quiet.TNOISE + 0.5 * quiet.TWINDOW, 0), (quiet.TNOISE + 1.5 * quiet.TWINDOW, 1),
-              (quiet.TNOISE + 2.5 * quiet.TWINDOW, quiet.THR_OOK)]
+              (quiet.WINDOW_ENDS[0] - 1e-6, 0), (quiet.WINDOW_ENDS[1] - 1e-6, 1),
+              (quiet.WINDOW_ENDS[2] - 1e-6, quiet.THR_OOK)]
     assert [thr_at(lines, at) for at, _ in expect] == [value for _, value in expect]
 
 
@@ -136,7 +136,7 @@ def test_model_edges_known_answer():
     psd = (20e-9) ** 2 * np.sinc(f * quiet.DT) ** 4 / (1 + (f / 100e3) ** 2)
     assert sigma_mv == pytest.approx(np.sqrt(np.trapezoid(psd, f)) * 1e3, rel=1e-3)
     assert zero == pytest.approx(crossings.upcrossing_rate(f, psd), rel=1e-3)
-    assert counts[0] == pytest.approx(2 * zero * quiet.TCOUNT, rel=1e-3)
+    assert counts[0] == pytest.approx(2 * zero * quiet.TCOUNTS[0], rel=1e-3)
     assert counts[1] < counts[0]
 
 
