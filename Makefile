@@ -79,7 +79,8 @@ demo: all
 	$(PYTHON) benches/plot_pattern.py build/signoff/slicer.sim.pattern/spec/pattern/tt $(BUILD)/demo/pattern.png
 
 # Calibration and pattern with the ten mismatch samples at the slow and fast corners and two fast
-# crossings (design review R16), outside CI; doc/mismatch-corners.md is made from the runs. A case
+# crossings (design review R16), outside CI; doc/mismatch-corners.md is made from the runs. The
+# pattern runs carry the OOK packet after the THR step (pattern_ook, design review R24). A case
 # that fails still leaves its runs for the table, which lists every failing sample.
 MISMATCH := $(BUILD)/mismatch
 mismatch-corners: all

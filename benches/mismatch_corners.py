@@ -1,13 +1,15 @@
-"""Table of the mismatch-corner runs of `make mismatch-corners`: every sample's residual offset, code
-and chips right, at each case, written as a Markdown document.
+"""Table of the mismatch-corner runs of `make mismatch-corners`: every sample's residual offset, code,
+chips right, and the OOK packet's chips right and baseline shift, at each case, written as a Markdown
+document.
 
     python3 benches/mismatch_corners.py OUTPUT.md LABEL FOLDER OPTIONS [LABEL FOLDER OPTIONS ...]
 
 Each case is one `signoff sim signoff/slicer.toml cal pattern ... --samples 10 --out FOLDER` run;
 OPTIONS are its corner options as the Makefile gave them, printed beside the case. The figures come
 from each sample's files in FOLDER/spec/BENCH/*_sample_N/: cal's run.log (residual_mv, code) and
-pattern's post.log (chips_right, printed by benches/chips.py). The limits are read from the locked
-limits file (rows residual_offset and pattern).
+pattern's post.log (chips_right, ook_chips_right and ook_shift_mv, printed by benches/chips.py). The
+limits are read from the locked limits file (rows residual_offset and pattern) and from the
+configuration (rows pattern_ook and pattern_ook_shift).
 
 A sample whose run has an ngspice error or lacks a figure is listed as failed with the reason. A
 missing folder, sample or run.log, a figure that is not a number or is printed twice with two
@@ -23,6 +25,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "slicer.limits.toml")
+CONFIG = os.path.join(ROOT, "signoff", "slicer.toml")
 SAMPLES = 10
 ERROR_LINE = re.compile(r"^\s*Error\b")
 
@@ -42,6 +45,19 @@ def limits(path=LIMITS):
         return float(residual["min"]), float(residual["max"]), float(pattern["min"])
     except (OSError, KeyError, tomllib.TOMLDecodeError) as exc:
         raise CollectError(f"{path}: cannot read the limits ({exc})") from None
+
+
+def ook_limits(path=CONFIG):
+    """(OOK chips min, shift min, shift max) from the rows pattern_ook and pattern_ook_shift."""
+    try:
+        with open(path, "rb") as handle:
+            specs = {s["name"]: s for s in tomllib.load(handle).get("spec", [])}
+        ook, shift = specs["pattern_ook"], specs["pattern_ook_shift"]
+        if ook["figure"] != "pattern.ook_chips_right" or shift["figure"] != "pattern.ook_shift_mv":
+            raise CollectError(f"{path}: rows pattern_ook and pattern_ook_shift read other figures")
+        return float(ook["min"]), float(shift["min"]), float(shift["max"])
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as exc:
+        raise CollectError(f"{path}: cannot read the OOK limits ({exc})") from None
 
 
 def read_text(path):
@@ -107,9 +123,11 @@ def sample_folders(folder, bench, samples=SAMPLES):
     return found
 
 
-def collect_case(folder, bounds, samples=SAMPLES):
-    """One row a sample: {'sample', 'residual_mv', 'code', 'chips_right', 'problems'}."""
+def collect_case(folder, bounds, samples=SAMPLES, ook_bounds=None):
+    """One row a sample: {'sample', 'residual_mv', 'code', 'chips_right', 'ook_chips_right',
+    'ook_shift_mv', 'problems'}."""
     low, high, chips_min = bounds
+    ook_min, shift_low, shift_high = ook_limits() if ook_bounds is None else ook_bounds
     cal = sample_folders(folder, "cal", samples)
     pattern = sample_folders(folder, "pattern", samples)
     rows = []
@@ -132,13 +150,23 @@ def collect_case(folder, bounds, samples=SAMPLES):
         if error:
             problems.append(f"pattern: ngspice error ({error})")
         post_log = os.path.join(pattern[n], "post.log")
-        chips = figure(read_text(post_log), "chips_right", post_log) if os.path.isfile(post_log) else None
+        post = read_text(post_log) if os.path.isfile(post_log) else ""
+        chips = figure(post, "chips_right", post_log)
+        ook = figure(post, "ook_chips_right", post_log)
+        shift = figure(post, "ook_shift_mv", post_log)
         if chips is None:
             problems.append("pattern: no chips_right")
         elif chips < chips_min:
             problems.append(f"{chips:g} of 16 chips")
+        if ook is None or shift is None:
+            problems.append("pattern: no ook_chips_right or ook_shift_mv")
+        else:
+            if ook < ook_min:
+                problems.append(f"{ook:g} of 16 OOK chips")
+            if not shift_low <= shift <= shift_high:
+                problems.append(f"OOK shift outside {shift_low:g} to {shift_high:g} mV")
         rows.append({"sample": n, "residual_mv": residual, "code": code, "chips_right": chips,
-                     "problems": problems})
+                     "ook_chips_right": ook, "ook_shift_mv": shift, "problems": problems})
     return rows
 
 
@@ -146,9 +174,10 @@ def number(value, digits):
     return "no value" if value is None else f"{value:.{digits}f}"
 
 
-def document(cases, bounds):
+def document(cases, bounds, ook_bounds=None):
     """Markdown text for [(label, options, rows)]."""
     low, high, chips_min = bounds
+    ook_min, shift_low, shift_high = ook_limits() if ook_bounds is None else ook_bounds
     failed = [(label, r["sample"]) for label, _, rows in cases for r in rows if r["problems"]]
     total = sum(len(rows) for _, _, rows in cases)
     lines = [
@@ -158,21 +187,25 @@ def document(cases, bounds):
         "The drawn core extracted, the other blocks as schematics; ten fixed-seed mismatch samples",
         "per case. Each case runs",
         "`signoff sim signoff/slicer.toml cal pattern OPTIONS --samples 10 -j 2`. A sample passes when",
-        f"its residual offset is within {low:g} to {high:g} mV and the pattern slices {chips_min:g} of 16 chips.",
+        f"its residual offset is within {low:g} to {high:g} mV, the pattern slices {chips_min:g} of 16 chips,",
+        f"and the OOK packet after it (THR = 14 set in RUN) slices {ook_min:g} of 16 with its baseline",
+        f"shift within {shift_low:g} to {shift_high:g} mV.",
         "",
     ]
     if failed:
         lines.append(f"{len(failed)} of {total} samples fail: "
                      + ", ".join(f"{label} sample {n}" for label, n in failed) + ".")
     else:
-        lines.append(f"All {total} samples calibrate and slice 16 of 16 chips.")
+        lines.append(f"All {total} samples calibrate and slice 16 of 16 chips in both parts.")
     for label, options, rows in cases:
         lines += ["", f"## {label}", "", f"Options: `{options}`", "",
-                  "| Sample | residual_mv | code | chips_right | Result |", "|---|---|---|---|---|"]
+                  "| Sample | residual_mv | code | chips_right | ook_chips_right | ook_shift_mv | Result |",
+                  "|---|---|---|---|---|---|---|"]
         for r in rows:
             result = "; ".join(r["problems"]) if r["problems"] else "pass"
             lines.append(f"| {r['sample']} | {number(r['residual_mv'], 3)} | {number(r['code'], 0)} | "
-                         f"{number(r['chips_right'], 0)} | {result} |")
+                         f"{number(r['chips_right'], 0)} | {number(r['ook_chips_right'], 0)} | "
+                         f"{number(r['ook_shift_mv'], 3)} | {result} |")
     return "\n".join(lines) + "\n"
 
 
@@ -202,12 +235,13 @@ def main(argv):
         return 2
     output, args = argv[1], argv[2:]
     try:
-        bounds = limits()
-        cases = [(args[k], args[k + 2], collect_case(args[k + 1], bounds)) for k in range(0, len(args), 3)]
+        bounds, ook_bounds = limits(), ook_limits()
+        cases = [(args[k], args[k + 2], collect_case(args[k + 1], bounds, ook_bounds=ook_bounds))
+                 for k in range(0, len(args), 3)]
     except CollectError as exc:
         print(f"mismatch_corners.py: error: {exc}", file=sys.stderr)
         return 2
-    text = document(cases, bounds)
+    text = document(cases, bounds, ook_bounds)
     with open(output, "w") as handle:
         handle.write(text)
     failing = [(label, r) for label, _, rows in cases for r in rows if r["problems"]]

@@ -33,8 +33,11 @@ def set_figure(text, name, value):
 
 def make_case(root, figures, corner="ff_1v98_70c"):
     """A signoff sim --out folder with one cal and one pattern run a sample; figures[n] is
-    (residual_mv, code, chips_right), each written as given (a string is written verbatim)."""
-    for n, (residual, code, chips) in figures.items():
+    (residual_mv, code, chips_right) or (residual_mv, code, chips_right, ook_chips_right,
+    ook_shift_mv), each written as given (a string is written verbatim)."""
+    for n, values in figures.items():
+        residual, code, chips = values[:3]
+        ook, shift = values[3:] if len(values) == 5 else (16, f"{0.001 * n:.4f}")
         cal = root / "spec" / "cal" / f"{corner}_sample_{n}"
         pattern = root / "spec" / "pattern" / f"{corner}_sample_{n}"
         cal.mkdir(parents=True)
@@ -42,7 +45,9 @@ def make_case(root, figures, corner="ff_1v98_70c"):
         text = set_figure(set_figure(case("cal_run.log"), "residual_mv", residual), "code", code)
         (cal / "run.log").write_text(text)
         (pattern / "run.log").write_text(case("pattern_run.log"))
-        (pattern / "post.log").write_text(set_figure(case("pattern_post.log"), "chips_right", chips))
+        post = set_figure(case("pattern_post.log"), "chips_right", chips)
+        post = set_figure(set_figure(post, "ook_chips_right", ook), "ook_shift_mv", shift)
+        (pattern / "post.log").write_text(post)
     return root
 
 
@@ -63,14 +68,18 @@ def test_limits_come_from_the_locked_file():
     assert mc.limits() == (-0.3, 0.3, 16.0)
 
 
+def test_ook_limits_come_from_the_configuration():
+    assert mc.ook_limits() == (16.0, -0.5, 0.5)
+
+
 def test_known_answer_all_pass(tmp_path):
     folder = make_case(tmp_path / "a", {n: good(n) for n in range(1, 11)})
     result, out = run(tmp_path, ("ff_1v98_70c", folder, "--corner ff_1v98_70c"))
     assert result.returncode == 0, result.stderr
     text = out.read_text()
-    assert "All 10 samples calibrate and slice 16 of 16 chips." in text
-    assert "| 3 | -0.030 | 33 | 16 | pass |" in text
-    assert "| 10 | -0.100 | 40 | 16 | pass |" in text
+    assert "All 10 samples calibrate and slice 16 of 16 chips in both parts." in text
+    assert "| 3 | -0.030 | 33 | 16 | 16 | 0.003 | pass |" in text
+    assert "| 10 | -0.100 | 40 | 16 | 16 | 0.010 | pass |" in text
     assert "Options: `--corner ff_1v98_70c`" in text
 
 
@@ -86,6 +95,8 @@ def test_real_figures_read_from_the_excerpts(tmp_path):
     assert [r["residual_mv"] for r in rows] == [-0.036742] * 10
     assert [r["code"] for r in rows] == [31.0] * 10
     assert [r["chips_right"] for r in rows] == [16.0] * 10
+    assert [r["ook_chips_right"] for r in rows] == [16.0] * 10
+    assert [r["ook_shift_mv"] for r in rows] == [0.0053] * 10
     assert all(not r["problems"] for r in rows)
 
 
@@ -100,10 +111,35 @@ def test_failing_samples_are_listed_in_both_cases(tmp_path):
     assert result.returncode == 1
     text = out.read_text()
     assert "3 of 20 samples fail: ss_1v62_0c sample 4, ff 1.62 V 70 C sample 2, ff 1.62 V 70 C sample 7." in text
-    assert "| 4 | 0.310 | 12 | 16 | residual outside -0.3 to 0.3 mV |" in text
-    assert "| 2 | -0.301 | 0 | 16 | residual outside -0.3 to 0.3 mV |" in text
-    assert "| 7 | -0.290 | 25 | 15 | 15 of 16 chips |" in text
-    assert "| 1 | -0.010 | 31 | 16 | pass |" in text
+    assert "| 4 | 0.310 | 12 | 16 | 16 | 0.004 | residual outside -0.3 to 0.3 mV |" in text
+    assert "| 2 | -0.301 | 0 | 16 | 16 | 0.002 | residual outside -0.3 to 0.3 mV |" in text
+    assert "| 7 | -0.290 | 25 | 15 | 16 | 0.007 | 15 of 16 chips |" in text
+    assert "| 1 | -0.010 | 31 | 16 | 16 | 0.001 | pass |" in text
+
+
+def test_ook_misses_are_listed(tmp_path):
+    figures = {n: good(n) for n in range(1, 11)}
+    figures[3] = ("-0.030", 33, 16, 8, "0.0050")     # every off chip reads 1
+    figures[5] = ("-0.050", 35, 16, 16, "-0.5010")   # just beyond -0.5 mV
+    figures[6] = ("-0.060", 36, 16, 16, "0.5010")    # just beyond +0.5 mV (a swapped min and max would pass one)
+    figures[8] = ("-0.080", 38, 16, 16, "-0.4990")   # inside
+    result, out = run(tmp_path, ("tt", make_case(tmp_path / "a", figures, "tt"), "--corner tt"))
+    assert result.returncode == 1
+    text = out.read_text()
+    assert "3 of 10 samples fail: tt sample 3, tt sample 5, tt sample 6." in text
+    assert "| 3 | -0.030 | 33 | 16 | 8 | 0.005 | 8 of 16 OOK chips |" in text
+    assert "| 5 | -0.050 | 35 | 16 | 16 | -0.501 | OOK shift outside -0.5 to 0.5 mV |" in text
+    assert "| 6 | -0.060 | 36 | 16 | 16 | 0.501 | OOK shift outside -0.5 to 0.5 mV |" in text
+    assert "| 8 | -0.080 | 38 | 16 | 16 | -0.499 | pass |" in text
+
+
+def test_a_post_log_without_the_ook_figures_fails_the_sample(tmp_path):
+    folder = make_case(tmp_path / "a", {n: good(n) for n in range(1, 11)})
+    post = folder / "spec" / "pattern" / "ff_1v98_70c_sample_2" / "post.log"
+    post.write_text("chips wrong (index from 0): none\nchips_right = 16\n")
+    result, out = run(tmp_path, ("ff", folder, "--corner ff_1v98_70c"))
+    assert result.returncode == 1
+    assert "| 2 | -0.020 | 32 | 16 | no value | no value | pattern: no ook_chips_right or ook_shift_mv |" in out.read_text()
 
 
 def test_a_failed_measure_is_no_value_and_fails(tmp_path):
@@ -111,7 +147,7 @@ def test_a_failed_measure_is_no_value_and_fails(tmp_path):
     figures[5] = ("", 31, 16)     # ngspice prints the name with nothing after it
     result, out = run(tmp_path, ("tt", make_case(tmp_path / "a", figures, "tt"), "--corner tt"))
     assert result.returncode == 1
-    assert "| 5 | no value | 31 | 16 | cal: no residual_mv or code |" in out.read_text()
+    assert "| 5 | no value | 31 | 16 | 16 | 0.005 | cal: no residual_mv or code |" in out.read_text()
 
 
 def test_an_ngspice_error_fails_the_sample(tmp_path):
@@ -120,7 +156,8 @@ def test_an_ngspice_error_fails_the_sample(tmp_path):
     log.write_text(log.read_text() + "Error: measure  t_done  when(WHEN) : out of interval\n")
     result, out = run(tmp_path, ("ff", folder, "--corner ff_1v98_70c"))
     assert result.returncode == 1
-    assert "| 9 | -0.090 | 39 | 16 | pattern: ngspice error (Error: measure  t_done  when(WHEN) : out of interval) |" in out.read_text()
+    assert ("| 9 | -0.090 | 39 | 16 | 16 | 0.009 | pattern: ngspice error (Error: measure  t_done  when(WHEN) : "
+            "out of interval) |") in out.read_text()
 
 
 def test_missing_post_log_fails_the_sample(tmp_path):
@@ -128,7 +165,8 @@ def test_missing_post_log_fails_the_sample(tmp_path):
     os.remove(folder / "spec" / "pattern" / "ff_1v98_70c_sample_1" / "post.log")
     result, out = run(tmp_path, ("ff", folder, "--corner ff_1v98_70c"))
     assert result.returncode == 1
-    assert "| 1 | -0.010 | 31 | no value | pattern: no chips_right |" in out.read_text()
+    assert ("| 1 | -0.010 | 31 | no value | no value | no value | pattern: no chips_right; pattern: no "
+            "ook_chips_right or ook_shift_mv |") in out.read_text()
 
 
 @pytest.mark.parametrize("damage", ["no_run_log", "garbled_value", "two_values", "no_sample", "not_text"])
