@@ -1,11 +1,12 @@
-"""Plot of one pattern run: the differential envelope at the input and OUT, with each chip's verdict.
+"""Plot of one pattern run: the differential envelope at the input and OUT, with each chip's verdict in
+the specification's pattern and in the OOK packet after it.
 
     python3 benches/plot_pattern.py RUN_FOLDER OUT.png [VDD]
 
 reads RUN_FOLDER/pattern_out.txt (ngspice wrdata: time, V(OUT)) and RUN_FOLDER/pattern_in.txt
 (time, V(VPAT)), both written by the pattern bench, and draws the envelope (mV) over OUT (V) against
 time (us). Each chip's middle half, the window that benches/chips.py judges, is shaded green when OUT
-holds the right level there and red when not; the title gives chips right of 16. VDD (V) is the third
+holds the right level there and red when not; the title gives chips right of 16 in each part. VDD (V) is the third
 argument, else $SIGNOFF_VDD, else 1.8. A missing or garbled file, or a record that does not cover
 every chip window, is an error (non-zero exit, no plot).
 """
@@ -23,7 +24,9 @@ def plot(folder, png, vdd):
     out_rows = chips.read_wrdata(os.path.join(folder, "pattern_out.txt"))
     in_rows = chips.read_wrdata(os.path.join(folder, "pattern_in.txt"))
     verdicts = chips.judge(out_rows, vdd)
+    ook = chips.judge(out_rows, vdd, start_us=chips.manchester.OOK_START_US)
     windows = chips.chip_windows(count=len(verdicts))
+    windows += chips.chip_windows(start_us=chips.manchester.OOK_START_US, count=len(ook))
 
     import matplotlib
     matplotlib.use("Agg")
@@ -37,16 +40,17 @@ def plot(folder, png, vdd):
         ax_out.axhline(level * vdd, color="grey", lw=0.6, ls="--")
     ax_out.set_ylabel("OUT (V)")
     ax_out.set_xlabel("time (us)")
-    for ok, (lo, hi) in zip(verdicts, windows):
+    for ok, (lo, hi) in zip(verdicts + ook, windows):
         for ax in (ax_in, ax_out):
             ax.axvspan(lo * 1e6, hi * 1e6, color="tab:green" if ok else "tab:red", alpha=0.25, lw=0)
-    fig.suptitle(f"pattern: chips right {sum(verdicts)} of {len(verdicts)} (VDD {vdd:g} V)")
+    fig.suptitle(f"pattern: chips right {sum(verdicts)} of {len(verdicts)}, then THR "
+                 f"{chips.manchester.THR_OOK} and OOK: {sum(ook)} of {len(ook)} (VDD {vdd:g} V)")
     fig.tight_layout()
     parent = os.path.dirname(os.path.abspath(png))
     os.makedirs(parent, exist_ok=True)
     fig.savefig(png)
     plt.close(fig)
-    return verdicts
+    return verdicts, ook
 
 
 def main(argv):
@@ -55,11 +59,11 @@ def main(argv):
         return 2
     try:
         vdd = float(argv[3]) if len(argv) > 3 else float(os.environ.get("SIGNOFF_VDD", DEFAULT_VDD))
-        verdicts = plot(argv[1], argv[2], vdd)
+        verdicts, ook = plot(argv[1], argv[2], vdd)
     except (OSError, ValueError) as exc:
         print(f"plot_pattern.py: error: {exc}", file=sys.stderr)
         return 1
-    print(f"{argv[2]}: chips right {sum(verdicts)} of {len(verdicts)}")
+    print(f"{argv[2]}: chips right {sum(verdicts)} of {len(verdicts)}, OOK {sum(ook)} of {len(ook)}")
     return 0
 
 

@@ -14,17 +14,26 @@ import manchester  # noqa: E402
 VDD = 1.8
 
 
-def write_run(folder, levels=None, step_us=0.5, delay_us=2.0):
+def level_at(t, levels, ook_levels, delay_us=0.0):
+    """(OUT level, envelope in V) at t us: the pattern's chips, then the OOK packet's."""
+    k = int((t - delay_us - manchester.START_US) // manchester.CHIP_US)
+    j = int((t - delay_us - manchester.OOK_START_US) // manchester.CHIP_US)
+    if 0 <= k < len(levels):
+        return levels[k], 1e-3 if levels[k] else -1e-3
+    if 0 <= j < len(ook_levels):
+        return ook_levels[j], manchester.OOK_ON_MV * 1e-3 * ook_levels[j]
+    return 0, 0.0
+
+
+def write_run(folder, levels=None, step_us=0.5, delay_us=2.0, ook_levels=None, end_us=None):
     """A synthetic run folder: the envelope at the input, OUT following its chips with a delay."""
     levels = manchester.chips() if levels is None else levels
-    end = manchester.START_US + len(levels) * manchester.CHIP_US + 5
+    ook_levels = manchester.chips() if ook_levels is None else ook_levels
+    end = manchester.ook_end_us() + 5 if end_us is None else end_us
     out, inp, t = [], [], 0.0
     while t <= end:
-        k = int((t - delay_us - manchester.START_US) // manchester.CHIP_US)
-        out.append(f" {t * 1e-6:.8e}  {VDD * (levels[k] if 0 <= k < len(levels) else 0):.8e} \n")
-        j = int((t - manchester.START_US) // manchester.CHIP_US)
-        env = (1e-3 if levels[j] else -1e-3) if 0 <= j < len(levels) else 0.0
-        inp.append(f" {t * 1e-6:.8e}  {env:.8e} \n")
+        out.append(f" {t * 1e-6:.8e}  {VDD * level_at(t, levels, ook_levels, delay_us)[0]:.8e} \n")
+        inp.append(f" {t * 1e-6:.8e}  {level_at(t, levels, ook_levels)[1]:.8e} \n")
         t += step_us
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "pattern_out.txt"), "w") as handle:
@@ -43,11 +52,11 @@ def run(*args):
 def test_writes_a_png_with_the_chip_count(tmp_path):
     levels = manchester.chips()
     levels[3] ^= 1
-    folder = write_run(tmp_path / "run", levels=levels)
+    folder = write_run(tmp_path / "run", levels=levels, ook_levels=[1] * 16)
     png = tmp_path / "sub" / "pattern.png"
     done = run(folder, png, VDD)
     assert done.returncode == 0, done.stderr
-    assert "chips right 15 of 16" in done.stdout
+    assert "chips right 15 of 16, OOK 8 of 16" in done.stdout
     data = png.read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     assert 5_000 < len(data) < 500_000
@@ -60,6 +69,14 @@ def test_missing_file_fails(tmp_path, absent):
     png = tmp_path / "p.png"
     done = run(folder, png)
     assert done.returncode != 0 and absent in done.stderr
+    assert not png.exists()
+
+
+def test_record_without_the_ook_packet_fails(tmp_path):
+    folder = write_run(tmp_path / "run", end_us=manchester.OOK_START_US - 10)
+    png = tmp_path / "p.png"
+    done = run(folder, png)
+    assert done.returncode != 0 and "do not cover" in done.stderr
     assert not png.exists()
 
 
