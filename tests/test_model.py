@@ -11,12 +11,15 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from model import ber, chain, crossings, spread  # noqa: E402
+from model import ber, chain, crossings, spread, threshold  # noqa: E402
 from model.params import ParamError, load  # noqa: E402
 from model.search import sar, threshold_word  # noqa: E402
 from model.slicer import Comparator, thresholds_mv  # noqa: E402
 
 KNOWN = os.path.join(ROOT, "tests", "cases", "model", "known.json")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import edges  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
@@ -50,7 +53,7 @@ def test_bad_json_fails(tmp_path):
         load(write(tmp_path, '{"corner": "tt", "gain": 20,'))
 
 
-@pytest.mark.parametrize("key", ["gain", "poles_hz", "vd0_mv", "trip_mv", "hyst_mv", "delay_us",
+@pytest.mark.parametrize("key", ["gain", "poles_hz", "highpass_hz", "vd0_mv", "trip_mv", "hyst_mv", "delay_us",
                                  "noise_freq_hz", "noise_v_rthz", "corner", "run"])
 def test_missing_key_fails(tmp_path, key):
     data = known_data()
@@ -178,8 +181,9 @@ def test_toggle_rate_known_values():
     expected = 2 * 1000.0 * math.exp(-1.125)
     assert crossings.toggle_rate(1000.0, 1.0, 1.0, 1.0) == pytest.approx(expected, rel=1e-12)
     assert crossings.toggle_rate(1000.0, 1.0, -1.0, 1.0) == pytest.approx(expected, rel=1e-12)
-    # a comparator delay of 10 ms caps it at 100 edges a second
-    assert crossings.toggle_rate(1000.0, 1.0, 0.0, 0.0, delay=0.01) == pytest.approx(100.0)
+    # a dead time of 10 ms after each edge: 2000 / (1 + 2000 x 0.01) edges a second, never above 100
+    assert crossings.toggle_rate(1000.0, 1.0, 0.0, 0.0, delay=0.01) == pytest.approx(2000 / 21, rel=1e-12)
+    assert crossings.toggle_rate(1e9, 1.0, 0.0, 0.0, delay=0.01) == pytest.approx(100.0, rel=1e-6)
 
 
 # CHAIN RESPONSE AND NOISE
@@ -212,9 +216,34 @@ def test_pole_fit_refuses_inverted_chain_and_misfit():
         chain.fit_poles(f, 19.7 / (1 + 0.1 * s + s * s), count=2)
 
 
+@pytest.mark.parametrize("highpass", [36.0, 300.0])
+def test_chain_fit_with_highpass(highpass):
+    f = np.geomspace(10.0, 1e8, 141)
+    h = chain.response(19.7, [120e3, 2e6, 6e6], f, highpass)
+    gain, poles, fitted = chain.fit_chain(f, h)
+    assert gain == pytest.approx(19.7, rel=1e-6)
+    assert poles[0] == pytest.approx(120e3, rel=1e-4)
+    assert fitted == pytest.approx(highpass, rel=1e-4)
+
+
+def test_chain_fit_refuses_inverted_chain():
+    f = np.geomspace(10.0, 1e8, 141)
+    with pytest.raises(ParamError):
+        chain.fit_chain(f, -chain.response(19.7, [120e3, 2e6, 6e6], f, 100.0))
+
+
+def test_highpass_response_known_values():
+    # at f_h: |H| = A / sqrt(2), phase +45 deg; a decade below, about A / 10
+    h = chain.response(20.0, [], [100.0, 10.0], 100.0)
+    assert abs(h[0]) == pytest.approx(20.0 / math.sqrt(2), rel=1e-12)
+    assert np.degrees(np.angle(h[0])) == pytest.approx(45.0, rel=1e-12)
+    assert abs(h[1]) == pytest.approx(20.0 / math.sqrt(101), rel=1e-12)
+
+
 def test_noise_sigma_one_pole():
     params = load(KNOWN)
     params.poles_hz = [1e5]
+    params.highpass_hz = 1e-6
     params.noise_freq_hz = [100.0, 1e8]
     params.noise_v_rthz = [6e-8, 6e-8]
     # e^2 p [atan(f / p)] from 100 Hz to 100 MHz
@@ -332,7 +361,7 @@ def test_window_threshold_swapped_edge_fails():
 
 def test_crossings_interpolate_both_edges():
     t = np.array([0.0, 1.0, 2.0, 3.0])
-    rises, falls = bench.crossings_of(t, np.array([0.0, 1.0, 1.0, 0.0]), 0.25)
+    rises, falls = edges.crossings_of(t, np.array([0.0, 1.0, 1.0, 0.0]), 0.25)
     assert rises == pytest.approx([0.25]) and falls == pytest.approx([2.75])
 
 
@@ -389,3 +418,83 @@ def test_shifted_residual_follows_both_shifts():
     assert shifted_residual_mv(moved, -0.03, 1.98, 27.0) == pytest.approx(-0.03 + 0.09)
     assert shifted_residual_mv(moved, -0.03, 1.8, 70.0) == pytest.approx(-0.03 - 0.043)
     assert shifted_residual_mv(moved, -0.03, 1.62, 0.0) == pytest.approx(-0.03 - 0.09 + 0.027)
+
+
+# OOK ENVELOPE AND THE STAGE'S HIGH-PASS
+
+def test_ook_ber_known_values():
+    # level midway: both chips err at Q(V / 2 sigma) = Q(3)
+    assert math.exp(ber.log_ber_ook(2.0, 1 / 3, 1.0)) == pytest.approx(0.0013499, rel=1e-4)
+    # level at the off chip: every off chip is a coin toss
+    assert math.exp(ber.log_ber_ook(2.0, 0.1, 0.0)) == pytest.approx(0.25, rel=1e-6)
+    # hysteresis widens both margins by h/2
+    assert math.exp(ber.log_ber_ook(2.0, 1 / 3, 1.0, 2 / 3)) == pytest.approx(3.167e-5, rel=1e-3)
+
+
+def test_ook_ber_level_both_ways():
+    low, high = ber.log_ber_ook(2.0, 0.2, 0.7), ber.log_ber_ook(2.0, 0.2, 1.3)
+    assert low == pytest.approx(high, rel=1e-12)
+    assert ber.log_ber_ook(2.0, 0.2, 0.7) > ber.log_ber_ook(2.0, 0.2, 1.0)
+
+
+def test_highpass_baseline_one_tau():
+    tau = 1e-3
+    steps = chain.highpass_baseline([2.0] * 1000, tau / 1000, 1 / (2 * math.pi * tau))
+    assert steps[-1] == pytest.approx(2.0 * (1 - math.exp(-1)), rel=1e-9)
+    balanced = chain.highpass_baseline([2.0, 0.0] * 500, tau / 1000, 1 / (2 * math.pi * tau))
+    assert 0.5 < balanced[-1] < 0.65
+    with pytest.raises(ParamError):
+        chain.highpass_baseline([1.0], 1e-6, 0.0)
+
+
+# THRESHOLD PINS
+
+def test_levels_follow_thr_and_hold_at_the_top():
+    params = load(KNOWN)
+    levels = threshold.levels_mv(params, 34)
+    # thr(c) = (-44.1 + 1.4 c - 4) / 20: 0.07 mV a step from -0.025 mV at code 34
+    assert levels[0] == pytest.approx(-0.025, abs=1e-9)
+    assert levels[14] == pytest.approx(-0.025 + 14 * 0.07, abs=1e-9)
+    top = threshold.levels_mv(params, 60)
+    assert top[3] == pytest.approx(2.005, abs=1e-9)
+    assert top[15] == pytest.approx(2.005, abs=1e-9)
+    with pytest.raises(ValueError):
+        threshold.levels_mv(params, 64)
+
+
+def test_toggle_rate_falls_with_thr():
+    params = load(KNOWN)
+    rates = threshold.toggle_rates_hz(params, threshold.levels_mv(params, 34))
+    assert np.all(np.diff(rates[:8]) < 0)
+    f = chain.grid_hz(params)
+    psd = chain.decision_psd(params, f)
+    sigma = float(np.sqrt(np.trapezoid(psd, f))) * 1e3
+    zero = crossings.upcrossing_rate(f, psd)
+    # the level below zero counts as far as the same level above it
+    assert threshold.toggle_rates_hz(params, [-0.3])[0] == pytest.approx(
+        crossings.toggle_rate(zero, sigma, 0.3, 0.04, 2e-6), rel=1e-12)
+
+
+def test_ook_ber_against_thr_known_value():
+    params = load(KNOWN)
+    sigma = chain.noise_sigma_mv(params)
+    log10 = threshold.log10_ook_ber(params, [1.9], 2.0)[0]
+    # near the on level only on chips err, at Q((2 - 1.9 + h/2) / sigma) / 2 with h = 0.04 mV
+    expect = math.log10(0.25 * math.erfc((0.1 + 0.02) / sigma / math.sqrt(2)))
+    assert log10 == pytest.approx(expect, abs=1e-6)
+    assert threshold.log10_ook_ber(params, [0.1], 2.0)[0] == pytest.approx(expect, abs=1e-6)
+
+
+def test_packet_shift_one_chip_and_sign():
+    tau = 1e-3
+    shift = threshold.packet_shift_mv([2.0], tau, 1 / (2 * math.pi * tau))
+    assert shift == pytest.approx(2.0 * (1 - math.exp(-1)), rel=1e-9)
+    assert threshold.packet_shift_mv([-2.0], tau, 1 / (2 * math.pi * tau)) == pytest.approx(-shift)
+
+
+def test_decision_noise_takes_the_comparator_pole():
+    params = load(KNOWN)
+    f = np.array([1e3, 100e3, 1e6])
+    ratio = chain.decision_psd(params, f) / chain.shaped_psd(params, f)
+    # f_c = 100 kHz: 1 / (1 + (f / f_c)^2)
+    assert ratio == pytest.approx([1 / 1.0001, 0.5, 1 / 101], rel=1e-9)
