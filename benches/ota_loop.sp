@@ -33,7 +33,7 @@ xbias vdd 0 ibias vbn vbp bias
 * the gain stage as its two blocks, so that the loop can be broken at the OTA's outputs; the CMFB
 * sense ports (CMSP, CMSN) go to the nets beyond the break, as gain_stage ties them to the outputs
 xota vdd_ota 0 xp xn outp_o outn_o vref vbn vbp ota_hold outp outn ota
-xcap vdd 0 inp inn xp xn outp outn cal_short cal_reset cap_network
+xcap vdd 0 inp inn xp xn outp outn cal_short cal_reset vbp cap_network
 * wire-load estimate of gain_stage (same values as analog/gain_stage.sp): XP/XN runs
 cw_xp xp 0 5f
 cw_xn xn 0 5f

@@ -1,0 +1,48 @@
+tau: high-pass corner of the chain in RUN from the detector's source (design review R32, R33)
+* As the ac bench: the whole analog chain (slicer_analog) in RUN, trim at code 32, the detector's
+* differential source through 300 kOhm and 1 pF a side, H(f) = (V(OUTP) - V(OUTN)) / source, here
+* from 1 Hz to 10 kHz. The pseudo-resistors across Cf make the stage a high-pass: f_hp_hz is where
+* |H| rises through 0.707 of its largest value in the sweep (gain_max), and tau_ms = 1 / (2 pi f_hp)
+* is the time constant with which the stage returns to its stored state.
+* gmin 1e-15, not ngspice's 1e-12: each junction on XP/XN would otherwise add 1e-12 S across Cf,
+* about 1 % of the pseudo-resistors' 1e-10 S apiece.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../analog/bias.sp
+.include ../analog/ota.sp
+.include ../analog/cap_network.sp
+.include ../analog/comparator.sp
+.include ../analog/replica_bias.sp
+.include ../analog/trim_dac.sp
+.include ../analog/gain_stage.sp
+.include ../analog/slicer_analog.sp
+.options gmin=1e-15
+
+vdd vdd 0 {vdd}
+vref vref 0 {vdd/2}
+iib vdd ibias 200n
+vcm dcm 0 {vdd/2}
+vsig sig 0 dc 0 ac 1
+esp sp dcm sig 0 0.5
+esn sn dcm sig 0 -0.5
+rdp sp inp 300k
+rdn sn inn 300k
+cdp inp 0 1p
+cdn inn 0 1p
+vk5 k5 0 {vdd}
+xdut vdd 0 inp inn vref ibias out 0 0 0 k5 0 0 0 0 0 slicer_analog
+cout out 0 5f
+
+.control
+set num_threads=1
+ac dec 50 1 10k
+let mh = mag(v(xdut.outp) - v(xdut.outn))
+meas ac gain_max max mh
+let g3 = gain_max / sqrt(2)
+meas ac fhp when mh=$&g3 rise=1
+let f_hp_hz = fhp
+let tau_ms = 1e3 / (2 * pi * fhp)
+echo "gain_max = $&gain_max"
+echo "f_hp_hz = $&f_hp_hz"
+echo "tau_ms = $&tau_ms"
+.endc
+.end
