@@ -13,7 +13,7 @@ gwaro-slicer ota_loop: differential loop gain of the gain-stage OTA by double in
 * Figures (information; the row is pm_deg from margin.py): ota_ua (OTA supply current, RUN .op),
 * vout_cm_run_v and vout_cm_err_mv (output common mode and its error to VREF), gbw_run_mhz
 * (|A| x f at 300 kHz of the OTA in place, RUN, A = v(out)/v(x) of the OTA itself), fc_start_khz
-* and fc_run_mhz (where |T| falls through 1), t0_run (|T| at 10 Hz in RUN); op_ok_start and
+* and fc_run_mhz (where |T| falls through 1), t0_run (|T| at 1 kHz in RUN); op_ok_start and
 * op_ok_run (1: the operating point is a DC solution; 0: the loop-gain file is not written).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/bias.sp
@@ -144,7 +144,9 @@ alter @vinjp[acmag] = 1
 alter @vinjn[acmag] = 1
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
-ac dec 25 10 1g
+* RUN from 1 kHz: below it the pseudo-resistors across Cf make the feedback resistive (a pole near
+* 5 Hz, a zero near 110 Hz), which turns T by up to -65 deg at 10 Hz while |T| stays far above 1
+ac dec 25 1k 1g
 let tv = -(v(outp_o)-v(outn_o))/(v(outp)-v(outn))
 let aolm = mag((v(outp_o)-v(outn_o))/(v(xp)-v(xn)))
 meas ac aol_300khz find aolm at=300k
@@ -154,7 +156,7 @@ alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
-ac dec 25 10 1g
+ac dec 25 1k 1g
 let ti = (i(vinjp)+i(vinjn))/(2-i(vinjp)-i(vinjn))
 let tvr = ac3.tv
 let tloop = (tvr*ti - 1)/(tvr + ti + 2)

@@ -5,7 +5,9 @@ and its judge.
 pattern's 16 chips at +-1 V scaled by the deck's parameter burst, then at once the +-1 mV pattern
 repeated. Run by signoff after the overload deck (post), it reads $SIGNOFF_DIR/overload_out.txt
 (ngspice wrdata: time, V(OUT)) and overload_run.txt (the run's length after the burst), judges every
-chip after the burst as benches/chips.py does, and prints recovery_ms and chips_right.
+chip after the burst as benches/chips.py does, and prints recovery_ms and chips_right. A run that
+does not end on RIGHT_AFTER right chips prints no figure and exits with 1: a recovery later than the
+run is never passed.
 """
 
 import bisect
@@ -108,8 +110,9 @@ def main(argv):
     print(f"chips after the burst: {len(verdict)}, wrong: {len(wrong)}"
           + (f", the last wrong from {wrong[-1] * manchester.CHIP_US * 1e-3:.3f} ms after the burst" if wrong else ""))
     if not recovered:
-        print(f"unrecovered: fewer than {RIGHT_AFTER} right chips at the run's end; a recovery later "
-              f"than the run ({run_ms:g} ms after the burst) cannot be measured")
+        print(f"unrecovered: {sum(verdict[-RIGHT_AFTER:])} of the last {RIGHT_AFTER} chips right; the "
+              f"recovery is later than the run ({run_ms:g} ms after the burst) and has no figure")
+        return 1
     print(f"recovery_ms = {recovery_ms:.3f}")
     print(f"chips_right = {sum(verdict[-RIGHT_AFTER:])}")
     return 0

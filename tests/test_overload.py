@@ -92,10 +92,17 @@ def test_main_prints_the_figures(tmp_path, capsys):
     assert overload.main(["overload.py", str(tmp_path), str(VDD)]) == 0
     out = capsys.readouterr().out
     assert "recovery_ms = 0.500" in out and "chips_right = 16" in out
+
+
+def test_an_unrecovered_run_has_no_figure_and_fails(tmp_path, capsys):
     write_run(tmp_path, waveform([1] * 50, 1.0), 1.0)
-    overload.main(["overload.py", str(tmp_path), str(VDD)])
+    assert overload.main(["overload.py", str(tmp_path), str(VDD)]) == 1
     out = capsys.readouterr().out
-    assert "unrecovered" in out and "recovery_ms = 1.000" in out and "chips_right = 8" in out
+    assert "unrecovered: 8 of the last 16" in out
+    assert "recovery_ms" not in out and "chips_right" not in out
+    write_run(tmp_path, waveform(recovering_at(49, 1.0), 1.0), 1.0)
+    assert overload.main(["overload.py", str(tmp_path), str(VDD)]) == 1
+    assert "recovery_ms" not in capsys.readouterr().out
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
