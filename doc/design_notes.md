@@ -43,14 +43,32 @@ second stage and 0.4 uA in the CMFB, all from 200 nA bias units.
 ### Capacitor network
 
 Cin is 3 pF per side (20 MIM units of 8.51 x 8.51 um) and Cf is one unit shrunk to 8.43 x 8.43 um. The
-2 to 3 fF of the pseudo-resistor's and reset switch's capacitance across Cf bring it back to about
+2 to 3 fF of the pseudo-resistors' and reset switch's capacitance across Cf bring it back to about
 150 fF, so the gain is 19.6 to 19.8 with the OTA's finite loop gain. Cin/Cf is a ratio of like units,
 which holds to 0.03 % over the corners. The bottom plate of each MIM goes on the driven node.
 
-There is no biased junction on XP or XN (design review R7). The pseudo-resistors and reset
-switches are PMOS whose n-wells are their own side's output, so the p+ junction on XP sits at 0 V at
-the stored state. The pseudo-resistors are pfet_01v8 (not lvt) at L = 0.5, tens of GOhm even at
-70 C. The reset switches are pfet_01v8_lvt, since the gate at VSS gives only 0.81 V of drive at ss.
+The feedback's DC path has a defined resistance near zero bias (design review R32, R33). Across each
+Cf sit a pfet_01v8 and an nfet_01v8 unit (W = 0.42, L = 2), their sources and bulks on the output.
+Each gate comes from a replica of 15 such units in parallel, diode-connected with its source on the
+same output and fed 20 pA, so each unit's forward current is 1.33 pA and its conductance at zero
+bias I_F/U_T. The two together are about 1e10 Ohm, and the stage returns to its stored state with
+tau = R Cf. The tau bench measured 1.42 ms at tt, 1.80 ms at ss and 1.00 ms at ff, and 0.75 to
+2.15 ms over ten samples at each corner, inside the window of 0.5 to 4.4 ms. Away from zero bias one
+of the two conducts exponentially, whichever way XP leaves the output, so a large overload error
+goes much faster than tau. After a +-200 mV burst the +-1 mV pattern slices right again 1.9 to
+2.1 ms after the burst's end (overload bench). The high-pass corner 1/(2 pi tau) lies near 110 Hz,
+and a run of two equal chips (160 us) droops by at most 20 %.
+
+The 20 pA come from the VBP unit in decades: a stack of 15 VBP units gives 15 nA, and three mirrors
+of 10 units to 1 in the same W = 2, L = 2 unit bring it down. The chain draws 17 nA. A single unit
+in each resistor, rather than a stack in series fed from a decade higher, is what lets ngspice find
+the closed stage's operating point (doc/failures/gain-pseudo-resistor-stack.md).
+
+There is no biased junction on XP or XN (design review R7). The pfets sit in n-wells and the nfets
+in isolated p-wells (deep n-well at VDD) on their own side's output, so every junction on XP sits at
+0 V at the stored state. The gate-to-bulk capacitance of the 16 units ties each replica's gate to
+the output, so the gate follows the output's swing. The reset switches are pfet_01v8_lvt, since the
+gate at VSS gives only 0.81 V of drive at ss.
 
 The input short (design review R10) opens series transmission gates and joins INP, INN and both
 outer plates at one node, CMX. The envelope's current then flows through the detector's
