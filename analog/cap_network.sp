@@ -195,6 +195,40 @@ XMBM3 BD4 BD3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.
 XMBD41 BD4 BD4 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBNP GNP BD4 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBNN GNN BD4 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- search at the state that RUN keeps (doc/failures/gain-stored-state-decay.md): while the input
+* is shorted (CAL_SHORT = 1: START, RELEASE, SEARCH) each replica gets 6 nA more, 300 times its own
+* 20 pA, so tau falls to about 5 us and the stage reaches its DC state within the RELEASE cycles,
+* before the search's first decision. In RUN the boost branches are off, the replicas' gates relax
+* to their own current within about 0.1 ms, and the state the search trimmed stays. Only while
+* the input is shorted: a boost with the input connected would store the envelope as zero (R34).
+* At ss the pfet replicas' sinks run out of headroom (gate near VSS) and the nfets carry the boost.
+* boost sinks for the pfet replicas: 4 BD1 units (1.5 nA each) steered by a pair of nfet switches
+* to the replica or, in RUN, to VDD. Steered rather than cut: a cut branch leaves a node held only
+* by leakage, on which ngspice finds no operating point. 18 nA in RUN for the three branches.
+XMBKP1 KSP BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKP2 KSP BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKP3 KSP BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKP4 KSP BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSKP GPP CAL_SHORT KSP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSKPR VDD SHB KSP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBKN1 KSN BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKN2 KSN BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKN3 KSN BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKN4 KSN BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSKN GPN CAL_SHORT KSN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSKNR VDD SHB KSN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* boost sources for the nfet replicas: 4 BD1 units, steered as above, into a pfet diode copied 1:1;
+* in RUN XSKR holds the diode's gate at VDD, so the copies are off
+XMBKB1 KSB BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKB2 KSB BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKB3 KSB BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKB4 KSB BD1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSKB BB CAL_SHORT KSB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSKBR VDD SHB KSB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSKR BB CAL_SHORT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBKD BB BB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKGP GNP BB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBKGN GNN BB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- reset switches: pfet_01v8_lvt W=3 L=0.5, n-well on the same side's output, gate RSTB (0 while
 * CAL_RESET = 1). lvt because the gate at VSS gives only |VGS| = 0.81 V at ss: the table's
 * pfet_01v8 ss L=0.5 carries 5.4 nA/um there (off), pfet_01v8_lvt ss L=0.5 5.3 uA/um. L=0.5 for its
