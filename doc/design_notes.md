@@ -60,7 +60,13 @@ goes much faster than tau. After a +-200 mV burst the +-1 mV pattern slices righ
 and a run of two equal chips (160 us) droops by at most 20 %.
 
 The 20 pA come from the VBP unit in decades: a stack of 15 VBP units gives 15 nA, and three mirrors
-of 10 units to 1 in the same W = 2, L = 2 unit bring it down. The chain draws 17 nA. A single unit
+of 10 units to 1 in the same W = 2, L = 2 unit bring it down.
+
+While the input is shorted (START, RELEASE, SEARCH) each replica gets 6 nA more, so tau falls to
+about 5 us and the stage reaches its DC state before the search's first decision. The search then
+trims the state that RUN keeps, not the charge stored on Cf at release, which the pseudo-resistors
+would remove within a few ms (doc/failures/gain-stored-state-decay.md). In RUN the boost current is
+steered to VDD. The bias chain and the steered boost draw about 37 nA (idle bench, 6.33 uA at tt). A single unit
 in each resistor, rather than a stack in series fed from a decade higher, is what lets ngspice find
 the closed stage's operating point (doc/failures/gain-pseudo-resistor-stack.md).
 
