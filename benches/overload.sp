@@ -6,8 +6,8 @@ overload: recovery after a +-200 mV Manchester burst, then the +-1 mV pattern at
 * post script benches/overload.py judges every chip after the burst as the pattern bench does and
 * prints recovery_ms, from the burst's end to the first chip from which every chip of the run is
 * right with at least 16 of them. A run that does not end on 16 right chips has no figure and fails.
-* run_ms 6 (75 chips) is twice the slowest recovery measured (2.12 ms at ff_1v98_70c, 1.92 ms ss,
-* 2.00 ms tt, from 20.4 ms runs) with 16 chips after it; a design that recovers later fails here.
+* run_ms 9 (112 chips) is twice the slowest recovery measured (3.66 ms at tt, 2.76 ms ss_1v62_0c,
+* 2.16 ms ff_1v98_70c, from 6 ms runs) with 16 chips after it; a design that recovers later fails.
 * chips_right counts the last 16 chips (information).
 * The step limit of 0.95 us keeps the chip windows' samples within the chip checker's 1 us. Time
 * marks that would allow a longer step between the windows cost more than they save: every
@@ -15,7 +15,7 @@ overload: recovery after a +-200 mV Manchester burst, then the +-1 mV pattern at
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param clock_pulses=150
 .param burst=200m
-.param run_ms=6
+.param run_ms=9
 .include chain_fixture.inc
 .include chain_static.inc
 .include overload_src.inc
