@@ -19,6 +19,7 @@ about 0.1 ms. Drift at tt (samples 1 to 3, signoff sim): at 20 ms 0.0008, -0.000
 
 **Left:** sample 3 still moves by -0.08 mV between 20 ms and 1 s. The common mode of XP/XN has no
 OTA feedback, and it settles through the pseudo-resistors with R (Cin + Cf), about 30 ms in RUN
-and 0.1 ms with the boost: a by-hand run saw XP/XN 2.2 to 2.6 mV above their outputs 1 ms after
+and 0.1 ms with the boost: sample 3's deck run by hand with its nodes saved (ngspice without
+signoff's start-up file, and drifting less) saw XP/XN 2.2 to 2.6 mV above their outputs 1 ms after
 DONE, falling to 0.09 mV at 100 ms. Through the OTA's common-mode to differential conversion (the
 kickers of design review R31) that becomes a differential drift. The fix belongs with R31.
