@@ -14,7 +14,11 @@ and the cells' $SIGNOFF_NETLIST and runs them in ngspice in $SIGNOFF_DIR, three 
 
 The model's threshold at code c is thr(c) = (trip(c) - vd0) / A at the chain's input; the
 transistors' is the mean of the input at OUT's rising and falling edges on the ramps (up and down
-cancel the hysteresis and, to first order, the lag). offset_error_mv is the worst |model -
+cancel the hysteresis and, to first order, the lag). The stage's high-pass leaves no threshold at
+DC: on the slow ramps its pseudo-resistors, which conduct exponentially beyond a few tens of mV at
+the output, move the baseline by a few tenths of a mV. So the transistors' threshold is taken at the
+stage's output, (vd at the edges - vd at zero input before the ramps) / A, the threshold for signals
+fast against tau, which is what the model's thr(c) is. offset_error_mv is the worst |model -
 transistors| of the three, at the code on which the logic settled in the transistor run and at
 codes 0 and 63 (design review, finding R20). ber_1mv is the model's bit error rate at a 1 mV step,
 averaged over the calibration spread with noisy decisions. Any failure exits non-zero with no figure.
@@ -62,6 +66,7 @@ VSPAN = 4e-3
 TWINDOW = 2 * THOLD + 2 * TRAMP
 WINDOW_CODES = (None, 0, 63)  # the calibrated code, then TRIM_OVR with TRIM_IN 0 and 63
 WINDOW_NAMES = ("cal", "code0", "code63")
+REST_BEFORE = 3e-6   # vd at zero input, this long before the first window
 EXTRACTED = re.compile(r"^\* (\S+), extracted by ", re.MULTILINE)  # signoff's cell headers
 
 
@@ -159,21 +164,28 @@ def code_in(t, bits, half, start, end):
     return code
 
 
-def chain_thresholds(rows, vdd):
-    """From model_chain.txt (time and value of vpat, out, done, t5 .. t0): for each window, its code
-    and the input-referred threshold (mV) with the inputs at OUT's rising and falling edges."""
+def chain_thresholds(rows, vdd, gain):
+    """From model_chain.txt (time and value of vpat, out, done, t5 .. t0, vd): for each window, its
+    code and the input-referred threshold (mV): the stage's differential output vd at OUT's rising
+    and falling edges, less vd at zero input before the first window, over the gain. The input at
+    the edges is kept as information (in_up_mv, in_down_mv)."""
     data = np.array(rows, dtype=float)
-    if data.ndim != 2 or data.shape[1] != 18:
-        raise BenchError("model_chain.txt needs 18 columns: time and value of vpat, out, done, t5 .. t0")
+    if data.ndim != 2 or data.shape[1] != 20:
+        raise BenchError("model_chain.txt needs 20 columns: time and value of vpat, out, done, t5 .. t0, vd")
+    if not gain > 0:
+        raise BenchError(f"the chain's gain {gain!r} is not positive")
     t = data[:, 0]
-    if not all(np.allclose(t, data[:, k]) for k in range(2, 18, 2)):
+    if not all(np.allclose(t, data[:, k]) for k in range(2, 20, 2)):
         raise BenchError("model_chain.txt: the time columns disagree")
     if np.any(np.diff(t) < 0) or t[-1] < (TFIRST + 3 * TWINDOW) * (1 - 1e-6):
         raise BenchError("model_chain.txt: time goes backwards or stops before the last window")
-    vin, out, done, bits = data[:, 1], data[:, 3], data[:, 5], data[:, 7::2]
+    vin, out, done, bits, vd = data[:, 1], data[:, 3], data[:, 5], data[:, 7:19:2], data[:, 19]
     half = vdd / 2
     if np.interp(TFIRST - 5e-6, t, done) < half:
         raise BenchError("DONE had not risen before the first window: no calibration")
+    if abs(np.interp(TFIRST - REST_BEFORE, t, vin)) > 1e-9:
+        raise BenchError("the input is not zero before the first window: the deck's timeline differs")
+    rest = float(np.interp(TFIRST - REST_BEFORE, t, vd))
     windows = []
     for k, expected in enumerate(WINDOW_CODES):
         start = TFIRST + k * TWINDOW
@@ -187,8 +199,11 @@ def chain_thresholds(rows, vdd):
         code = code_in(t, bits, half, start + 1e-6, end)
         if expected is not None and code != expected:
             raise BenchError(f"window {k}: the DAC holds code {code}, not {expected} (TRIM_OVR, TRIM_IN)")
-        mean, up, down = window_threshold(t, vin, out, half, (ramp_up, ramp_down), (ramp_down, end))
-        windows.append({"code": code, "mv": mean * 1e3, "up_mv": up * 1e3, "down_mv": down * 1e3})
+        mean, up, down = window_threshold(t, vd, out, half, (ramp_up, ramp_down), (ramp_down, end))
+        _, in_up, in_down = window_threshold(t, vin, out, half, (ramp_up, ramp_down), (ramp_down, end))
+        windows.append({"code": code, "mv": (mean - rest) / gain * 1e3, "up_mv": (up - rest) / gain * 1e3,
+                        "down_mv": (down - rest) / gain * 1e3, "in_up_mv": in_up * 1e3,
+                        "in_down_mv": in_down * 1e3})
     return windows
 
 
@@ -295,6 +310,8 @@ def information(params, windows):
     for name, window in zip(WINDOW_NAMES, windows):
         info[f"thr_{name}_up_mv"] = window["up_mv"]
         info[f"thr_{name}_down_mv"] = window["down_mv"]
+        info[f"thr_{name}_in_up_mv"] = window["in_up_mv"]
+        info[f"thr_{name}_in_down_mv"] = window["in_down_mv"]
     return info
 
 
@@ -322,8 +339,8 @@ def main():
         draft = os.path.join(folder, "model_params.json.draft")
         save(fit(figures, folder, corner, run), draft, GENERATOR)
         params = load(draft)
-        windows = chain_thresholds(wrdata.read_columns(os.path.join(folder, "model_chain.txt"), 18,
-                                                       BenchError), vdd)
+        windows = chain_thresholds(wrdata.read_columns(os.path.join(folder, "model_chain.txt"), 20,
+                                                       BenchError), vdd, params.gain)
         result = compare(params, windows)
         result.update(model_figures(params))
     except (BenchError, ParamError, trim.TrimError, ValueError, OSError) as error:

@@ -4,8 +4,8 @@ model, part 3: calibration with the logic, then the chain's thresholds at three 
 * the cells from the corner's netlist. After DONE the envelope ramps from -4 mV to +4 mV and back
 * three times: at the calibrated code, then with TRIM_OVR high and TRIM_IN at 0, then at 63. Each
 * window holds -4 mV for thold while the code settles, ramps up over tramp, holds +4 mV and ramps
-* down. Writes model_chain.txt (wrdata: vpat, out, done, t5 .. t0); benches/model.py takes each
-* threshold as the mean of the input at OUT's rising and falling edges in its window.
+* down. Writes model_chain.txt (wrdata: vpat, out, done, t5 .. t0, the stage's differential output
+* vd); benches/model.py takes each threshold from vd at OUT's rising and falling edges in its window.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/analog/gain_stage.sp
@@ -55,8 +55,9 @@ vthr0 thr0 0 0
 .options method=gear
 .control
 set num_threads=1
-save v(vpat) v(out) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+save v(vpat) v(out) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.outp) v(xdut.outn)
 tran 20n @TSTOP@ 0 0.2u
-wrdata model_chain.txt v(vpat) v(out) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+let vd = v(xdut.outp) - v(xdut.outn)
+wrdata model_chain.txt v(vpat) v(out) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) vd
 .endc
 .end

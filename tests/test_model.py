@@ -281,10 +281,16 @@ def test_spread_summary_worst_both_orders(values, worst):
 
 # BENCH MEASUREMENTS
 
-def chain_rows(thresholds_v, codes, vdd=1.8, hyst=0.2e-3, lag=0.1e-3, step=1e-7):
+GAIN = 20.0
+REST_V = 3e-3
+
+
+def chain_rows(thresholds_v, codes, vdd=1.8, hyst=0.2e-3, lag=0.1e-3, step=1e-7, drift_v_per_s=0.0):
     """A synthetic model_chain.txt: the bench's timeline, OUT switching at thr + lag + h/2 on the way
-    up and thr - lag - h/2 on the way down, the trim bits at the given codes."""
+    up and thr - lag - h/2 on the way down at the stage's input (vin less a baseline drifting from
+    TFIRST), the trim bits at the given codes, and vd = GAIN (vin - baseline) + REST_V."""
     t = np.arange(0.0, bench.TFIRST + 3 * bench.TWINDOW + step / 2, step)
+    baseline = np.clip(t - bench.TFIRST, 0.0, None) * drift_v_per_s
     vin = np.zeros_like(t)
     out = np.zeros_like(t)
     bits = np.zeros((len(t), 6))
@@ -298,14 +304,18 @@ def chain_rows(thresholds_v, codes, vdd=1.8, hyst=0.2e-3, lag=0.1e-3, step=1e-7)
         ramp = np.interp(t, [start, up, top, down, end], [-bench.VSPAN, -bench.VSPAN, bench.VSPAN,
                                                           bench.VSPAN, -bench.VSPAN])
         vin[inside] = ramp[inside]
-        rise = np.interp(thr + lag + hyst / 2, [-bench.VSPAN, bench.VSPAN], [up, top])
-        fall = np.interp(-(thr - lag - hyst / 2), [-bench.VSPAN, bench.VSPAN], [down, end])
+        seen = ramp - baseline
+        rising = inside & (t >= up) & (t < top) & (seen > thr + lag + hyst / 2)
+        falling = inside & (t >= down) & (t < end) & (seen < thr - lag - hyst / 2)
+        rise = t[rising][0]
+        fall = t[falling][0]
         out[inside & (t >= rise) & (t < fall)] = vdd
         for bit in range(6):
             bits[inside, 5 - bit] = vdd * ((code >> bit) & 1)
     vin[t < bench.TFIRST - 2e-6] = 0.0
     done = np.where(t > 140e-6, vdd, 0.0)
-    columns = [vin, out, done] + [bits[:, c] for c in range(6)]
+    vd = GAIN * (vin - baseline) + REST_V
+    columns = [vin, out, done] + [bits[:, c] for c in range(6)] + [vd]
     return [sum(([t[i], col[i]] for col in columns), []) for i in range(len(t))]
 
 
@@ -315,7 +325,7 @@ def rows():
 
 
 def test_chain_thresholds_known_answer(rows):
-    windows = bench.chain_thresholds(rows, 1.8)
+    windows = bench.chain_thresholds(rows, 1.8, GAIN)
     assert [w["code"] for w in windows] == [31, 0, 63]
     # OUT jumps between samples 2 uV of input apart
     assert [w["mv"] for w in windows] == pytest.approx([-0.03, -2.1, 2.2], abs=2e-3)
@@ -323,9 +333,19 @@ def test_chain_thresholds_known_answer(rows):
     assert windows[1]["up_mv"] - windows[1]["down_mv"] == pytest.approx(0.4, abs=5e-3)
 
 
+def test_chain_thresholds_from_the_stage_output_under_a_drifting_baseline():
+    # a baseline falling 1 mV/ms at the stage's input moves the input at the edges by tenths of a mV,
+    # but not the stage output at them
+    windows = bench.chain_thresholds(chain_rows([-0.03e-3, -2.1e-3, 2.2e-3], [31, 0, 63],
+                                                drift_v_per_s=-1.0), 1.8, GAIN)
+    assert [w["mv"] for w in windows] == pytest.approx([-0.03, -2.1, 2.2], abs=2e-3)
+    still = bench.chain_thresholds(chain_rows([-0.03e-3, -2.1e-3, 2.2e-3], [31, 0, 63]), 1.8, GAIN)
+    assert windows[0]["in_up_mv"] < still[0]["in_up_mv"] - 0.1
+
+
 def test_chain_thresholds_wrong_code_fails():
     with pytest.raises(bench.BenchError):
-        bench.chain_thresholds(chain_rows([0.0, -2.1e-3, 2.2e-3], [31, 1, 63]), 1.8)
+        bench.chain_thresholds(chain_rows([0.0, -2.1e-3, 2.2e-3], [31, 1, 63]), 1.8, GAIN)
 
 
 def test_chain_thresholds_without_done_fails(rows):
@@ -333,14 +353,16 @@ def test_chain_thresholds_without_done_fails(rows):
     for r in broken:
         r[5] = 0.0
     with pytest.raises(bench.BenchError):
-        bench.chain_thresholds(broken, 1.8)
+        bench.chain_thresholds(broken, 1.8, GAIN)
 
 
 def test_chain_thresholds_short_or_garbled_fails(rows):
     with pytest.raises(bench.BenchError):
-        bench.chain_thresholds(rows[: len(rows) // 2], 1.8)
+        bench.chain_thresholds(rows[: len(rows) // 2], 1.8, GAIN)
     with pytest.raises(bench.BenchError):
-        bench.chain_thresholds([r[:16] for r in rows], 1.8)
+        bench.chain_thresholds([r[:18] for r in rows], 1.8, GAIN)
+    with pytest.raises(bench.BenchError):
+        bench.chain_thresholds(rows, 1.8, 0.0)
 
 
 def test_window_threshold_swapped_edge_fails():
