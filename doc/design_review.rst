@@ -1,8 +1,9 @@
 Design review
 =============
 
-One row for each finding of the design reviews: the plan (R1 to R15), the first circuit (R16 to R18)
-and the core and model work before it started (R19 to R23). Severity is **high** where a row of the
+One row for each finding of the design reviews: the plan (R1 to R15), the first circuit (R16 to R18),
+the core and model work before it started (R19 to R23) and the later work (R24 to R38, the slicer in
+the field; R25 to R29 and R35 belong to the gain pins and the envelope detector, not built yet). Severity is **high** where a row of the
 specification fails or the function is lost, **medium** where a figure loses its margin or a check
 could pass a faulty design, and **low** where only cost or run time is at stake. Runs: **CI** is
 ``.ci/run`` on a clean clone (``signoff run`` on signoff/slicer.toml and signoff/core.toml), with the
@@ -197,3 +198,101 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
        estimates inside a drawn cell go.
      - tests/test_floorplan.py (make test); replica_margin and comparator_cm_margin met on the
        extracted cells (CI).
+   * - R24
+     - The specification's 16 chips as an OOK envelope of 0 and 2 mV slice 8 of 16 at tt: every off
+       chip sits on the decision level at the calibrated zero, and with no carrier OUT toggles on
+       noise.
+     - high
+     - THR[3:0]: after the search the logic adds THR trim codes to the calibrated code and holds the
+       sum at 63 (THR_SAT); THR = 14 puts the level near 1 mV. THR = 0 is the specification's slicer.
+     - pattern bench: THR 0 to 14 in RUN, then the OOK packet, rows pattern_ook (three corners),
+       pattern_ook_mismatch (ten samples at tt) and pattern_ook_shift; quiet bench, row quiet_ook
+       (CI, @OOK@).
+   * - R25
+     - Six trim bits cannot hold a 0.1 mV step and the range at 5 V/V.
+     - high
+     - Taken by the gain pins' work (a seventh, half-weight bit and a reference that follows the
+       gain); not built here (signoff/pending, gain_pins).
+     - none yet
+   * - R26
+     - A real detector's 300 kOhm res_high_po load is about 337 kOhm at res high and 0 C, about
+       95 kHz of bandwidth at ss.
+     - high
+     - Taken by the envelope detector's work; not built here (signoff/pending, envelope_detector).
+     - none yet
+   * - R27
+     - A detector with an nfet and a pfet on one source node gives the chain a static 0.2 V input.
+     - high
+     - Taken by the envelope detector's work; not built here.
+     - none yet
+   * - R28
+     - With CAL_THRU = 1 a carrier present during calibration is stored as zero.
+     - high
+     - Taken by the envelope detector's work; not built here.
+     - none yet
+   * - R29
+     - The detector's IQ stated per load instead of per device misses the conversion budget.
+     - low
+     - Taken by the envelope detector's work; not built here.
+     - none yet
+   * - R30
+     - ``signoff run signoff/slicer.toml`` from a plain shell failed model_agreement and logic_bench
+       (no scipy, no cocotb_tools) unless the project's venv was on PATH.
+     - low
+     - Every command bench and post script names build/venv/bin/python3; the README names
+       ``make signoff``.
+     - ``signoff sim signoff/slicer.toml logic`` and ``model`` at tt from ``env -i`` with only
+       /usr/local/bin:/usr/bin:/bin on PATH after ``make all``: failures 0, offset_error_mv 0.027.
+   * - R31
+     - A -50 mV common-mode step in RUN turned the OTA's start-up kickers on (gates at VREF): their
+       mismatch current put OUT wrong for 48 us in sample 10 at ff.
+     - high
+     - The kickers' gates moved to VBN and their width to 8 um: 14 pA each at the operating point
+       (tt), 1.8 nA after the step (ss), and still 0.90 uA against the loads' 0.8 uA with XP/XN at
+       0 V, so start-up keeps its escape.
+     - cal bench: common-mode steps of +-50 mV at +-1 mV in RUN, row cm_step with ten samples at
+       each corner (CI, @CM@); startup row (CI).
+   * - R32
+     - A +-200 mV burst rewrote the charge on Cf and left the chain deaf for about 7 s.
+     - high
+     - Weak-inversion pseudo-resistors across Cf with a defined bias: per side a pfet and an nfet,
+       gates from replicas on the same output fed by pA currents divided down from VBP, about
+       1e10 Ohm near zero bias and exponential for large errors.
+     - overload bench: the burst, then the +-1 mV pattern at once, row overload_recovery (CI, @OVL@).
+   * - R33
+     - A high-pass for recovery moves an OOK packet's baseline toward its mean, while a slow one
+       leaves the chain deaf.
+     - medium
+     - tau between 0.5 and 4.4 ms, stated in the netlist beside the pseudo-resistors.
+     - tau bench, row recovery_tau with ten samples at each corner (CI, @TAU@); pattern_ook_shift
+       (CI, @SHIFT@).
+   * - R34
+     - A reset of Cf with the input connected stores the envelope present at release as zero; an
+       overload bench with a quiet gap after the burst would pass it.
+     - medium
+     - No reset in RUN; the overload bench runs the pattern straight after the burst and counts every
+       chip from the recovery time.
+     - overload bench (CI).
+   * - R35
+     - Noisy decisions at 5 V/V put 5.9 % of calibrations beyond +-0.3 mV.
+     - high
+     - Taken by the gain pins' work (repeated decisions for the late bits); not built here.
+     - none yet
+   * - R36
+     - The new benches cost about 65 core-minutes of CI if each ran its own calibration.
+     - low
+     - The cal deck carries the common-mode steps and the pattern deck the THR change and the OOK
+       packet, so they share the calibration; the overload run is 6 ms, twice the slowest recovery.
+     - CI wall time in the closing note of the work (@CIWALL@).
+   * - R37
+     - THR's adder would be rebuilt for a seven-bit code.
+     - low
+     - cal_fsm's CODE_BITS and THR_SHIFT parameters size the adder; a seven-bit build compiles.
+     - cocotb cases thr_added_after_done, thr_saturates, thr_change_in_run, thr_en_around_change,
+       thr_reset_near_change and more (logic bench, CI); planted fault
+       thr_carry_lost fails logic_bench (CI, faults group).
+   * - R38
+     - A quiet row at the OOK setting alone cannot fail.
+     - medium
+     - quiet also counts OUT's edges at THR = 0 and 1 and compares them with the model's count.
+     - quiet bench, rows quiet_model_thr0 and quiet_model_thr1 (CI, @QUIET@).

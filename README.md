@@ -85,8 +85,22 @@ mismatch-corners calibrate (residual -0.075 to +0.002 mV) and slice 16 of 16 chi
 
 EN must rise only after VDD is within 1.62 to 1.98 V and settled: the search stores the offset at the
 supply it runs at, so a calibration during a slow supply ramp (EN tied to VDD through an RC) leaves
-a residual that moves once VDD settles (design review R17). The IP decides the sign of its input
-against the calibrated zero; removing the envelope's mean belongs to the stage ahead.
+a residual that moves once VDD settles (design review R17). With THR[3:0] = 0 the IP decides the sign
+of its input against the calibrated zero, as the specification asks.
+
+An envelope detector gives a unipolar envelope (0 with the carrier off, V with it on). THR[3:0] then
+sets the decision level between the two: after the search the logic adds THR trim codes (about
+0.07 mV each at the input) to the calibrated code and holds the sum at code 63, with THR_SAT high
+when it does. THR = 14 puts the level near 1 mV, the OOK setting for a 2 mV on-level. THR is sampled
+on CLK and applied, without a new search, once two successive samples agree, so CLK must run for a
+THR change to be seen. With no carrier and THR = 0 OUT toggles on the chain's own noise; at the OOK
+setting it stays quiet.
+
+A strong burst (a transmitter nearby) rails the stage. Weak-inversion pseudo-resistors across each Cf
+give the feedback's DC path about 1e10 Ohm near zero bias (tau 0.75 to 2.15 ms over corners and
+samples) and conduct exponentially for large errors, so after a +-200 mV burst the 2 mV pattern
+slices again within a few ms. The same tau is a high-pass near 100 Hz: an OOK packet's baseline moves
+toward its mean, by a small part of the on-level over the specification's 16 chips.
 
 ## Documents
 
