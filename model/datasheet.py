@@ -383,6 +383,17 @@ def document(signoff, rdet, shift):
     return "\n".join(out).rstrip() + "\n"
 
 
+def corner_range(folder, bench, name, corner):
+    """(smallest, largest) of one figure over every run of a bench at a corner (its samples)."""
+    base = os.path.join(folder, "spec", bench)
+    runs = [r for r in sorted(os.listdir(base)) if r == corner or r.startswith(corner + "_sample_")] \
+        if os.path.isdir(base) else []
+    if not runs:
+        raise DatasheetError(f"{base}: no runs at {corner}")
+    values = [figures(os.path.join(base, r), [name])[name] for r in runs]
+    return min(values), max(values)
+
+
 def threshold_section(signoff):
     quiet = corner_figures(signoff, "quiet", ["thr0_mv", "thr1_mv", "thr_step_mv", "thr_ook_mv", "edges_thr0",
                                               "edges_thr1", "edges_ook", "model_edges_thr0", "model_edges_thr1",
@@ -437,7 +448,7 @@ def threshold_section(signoff):
 
 def field_section(signoff):
     overload = corner_figures(signoff, "overload", ["recovery_ms"])
-    tau = corner_figures(signoff, "tau", ["tau_ms"])
+    tau = {c: corner_range(signoff, "tau", "tau_ms", c) for c in CORNERS}
     cm = corner_figures(signoff, "cal", ["cm_margin_mv"])
     out = ["## Overload and common-mode steps\n",
            "A nearby transmitter drives the stage into its rails. The feedback's DC path across each Cf "
@@ -449,7 +460,8 @@ def field_section(signoff):
            "| Figure | tt | ss | ff | Bench |", "|---|---|---|---|---|",
            "| Recovery after a +-200 mV burst (ms) | " + " | ".join(num(overload[c]["recovery_ms"], 2) for c in CORNERS)
            + " | overload |",
-           "| tau of the feedback's DC path (ms) | " + " | ".join(num(tau[c]["tau_ms"], 2) for c in CORNERS) + " | tau |",
+           "| tau of the feedback's DC path, ten samples (ms) | "
+           + " | ".join(f"{num(tau[c][0], 2)} to {num(tau[c][1], 2)}" for c in CORNERS) + " | tau |",
            "| Common-mode step margin (mV) | " + " | ".join(num(cm[c]["cm_margin_mv"], 3) for c in CORNERS)
            + " | cal |\n",
            "The ten mismatch samples of each row are in the table of the project's own rows above.\n"]

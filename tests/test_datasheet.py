@@ -44,3 +44,15 @@ def test_missing_run_folder_fails():
 
 def test_spread_text():
     assert datasheet.spread([1.0, 3.0], 1, "mV") == "1.0 to 3.0 mV (mean 2.0, sigma 1.4)"
+
+
+def test_corner_range_over_samples_in_both_orders(tmp_path):
+    for run, value in (("tt_sample_1", 1.2), ("tt_sample_2", 0.9), ("ss_1v62_0c_sample_1", 5.0)):
+        folder = tmp_path / "spec" / "tau" / run
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"tau_ms = {value}\n")
+    assert datasheet.corner_range(str(tmp_path), "tau", "tau_ms", "tt") == (0.9, 1.2)
+    with pytest.raises(datasheet.CollectError):
+        datasheet.corner_range(str(tmp_path), "tau", "tau_ms", "ff_1v98_70c")
+    with pytest.raises(datasheet.CollectError):
+        datasheet.corner_range(str(tmp_path), "tau", "f_hp_hz", "tt")
