@@ -28,8 +28,6 @@ xdut vdd 0 inp inn vref ibias out 0 0 0 k5 0 0 0 0 0 slicer_analog
 * since every power-up passes START.
 .nodeset v(xdut.outp)={vdd/2} v(xdut.outn)={vdd/2} v(xdut.xgain.xp)={vdd/2} v(xdut.xgain.xn)={vdd/2}
 .nodeset v(xdut.xgain.xota.d1)={vdd-0.45} v(xdut.xgain.xota.d2)={vdd-0.45}
-.nodeset v(xdut.xgain.xcap.gpp)={vdd/2-0.3} v(xdut.xgain.xcap.gpn)={vdd/2-0.3}
-.nodeset v(xdut.xgain.xcap.gnp)={vdd/2+0.3} v(xdut.xgain.xcap.gnn)={vdd/2+0.3}
 cout out 0 5f
 
 .control
