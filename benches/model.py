@@ -134,19 +134,11 @@ def figure(figures, deck, name):
 
 
 def read_ac(path):
-    """(frequency, complex H) from model_ac.txt: freq re freq im."""
-    data = np.array(wrdata.read_columns(path, 4, BenchError, "freq re freq im"))
-    if not np.allclose(data[:, 0], data[:, 2]):
-        raise BenchError(f"{path}: the frequency columns disagree")
-    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+    return wrdata.ac_response(path, BenchError)
 
 
 def read_noise(path):
-    """(frequency, input-referred density in V/rtHz) from model_noise.txt."""
-    data = np.array(wrdata.read_columns(path, 2, BenchError, "freq density"))
-    if np.any(data[:, 1] <= 0):
-        raise BenchError(f"{path}: a density is not positive")
-    return data[:, 0], data[:, 1]
+    return wrdata.noise_density(path, BenchError)
 
 
 def code_in(t, bits, half, start, end):

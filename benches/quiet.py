@@ -160,17 +160,11 @@ def run_deck(folder, name):
 # MEASUREMENTS
 
 def read_ac(path):
-    data = np.array(wrdata.read_columns(path, 4, BenchError, "freq re freq im"))
-    if not np.allclose(data[:, 0], data[:, 2]):
-        raise BenchError(f"{path}: the frequency columns disagree")
-    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+    return wrdata.ac_response(path, BenchError)
 
 
 def read_noise(path):
-    data = np.array(wrdata.read_columns(path, 2, BenchError, "freq density"))
-    if np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: a density is not positive or the frequencies do not rise")
-    return data[:, 0], data[:, 1]
+    return wrdata.noise_density(path, BenchError)
 
 
 def chain_edges(rows, vdd):

@@ -5,6 +5,8 @@ with the caller's error class (a check that cannot read its input fails, never p
 import math
 import os
 
+import numpy as np
+
 
 def read_columns(path, columns, error=ValueError, layout=None):
     """The rows of `path` as tuples of `columns` floats; `layout` names the columns in messages."""
@@ -29,3 +31,19 @@ def read_columns(path, columns, error=ValueError, layout=None):
     if not rows:
         raise error(f"{path}: empty")
     return rows
+
+
+def ac_response(path, error=ValueError):
+    """(frequency, complex H) from an .ac wrdata file: freq re freq im."""
+    data = np.array(read_columns(path, 4, error, "freq re freq im"))
+    if not np.allclose(data[:, 0], data[:, 2]):
+        raise error(f"{path}: the frequency columns disagree")
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
+def noise_density(path, error=ValueError):
+    """(frequency, input-referred density in V/rtHz) from a .noise wrdata file."""
+    data = np.array(read_columns(path, 2, error, "freq density"))
+    if np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise error(f"{path}: a density is not positive or the frequencies do not rise")
+    return data[:, 0], data[:, 1]
