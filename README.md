@@ -10,8 +10,8 @@ stand in the locked file signoff/slicer.limits.toml (an exact copy, never edited
 
 ```
  detector (bench)         cal_short            cal_reset, ota_hold
- Vs+ --300k||1p--INP--[input short]--Cin 3p--XP--+--[Cf 150f | pseudo-R | reset]--+-- OUTN --+
- Vs- --300k||1p--INN--[  switches ]--Cin 3p--XN--+--[Cf 150f | pseudo-R | reset]--+-- OUTP --+
+ Vs+ --300k-----INP*-[input short]--Cin 3p--XP--+--[Cf 150f | pseudo-R | reset]--+-- OUTN --+
+ Vs- --300k-----INN*-[  switches ]--Cin 3p--XN--+--[Cf 150f | pseudo-R | reset]--+-- OUTP --+
                                                   [ OTA: 2-stage Miller, Rz,     ]          |
                                        VREF ----> [ resistive-sense CMFB, HOLD    ]          v
  IBIAS --[ bias ]--> OTA, CMFB, replica amp, DAC            [ comparator ]--[ Schmitt ]--> OUT
@@ -19,6 +19,8 @@ stand in the locked file signoff/slicer.limits.toml (an exact copy, never edited
                                                             [ trim DAC ]<-----+-- trim[5:0]
  CLK, RST_N, EN --> [ cal_fsm ] --> cal_short, cal_reset, ota_hold, trim[5:0], DONE
                          ^------------- OUT (2-flop synchroniser)
+
+ * 1 pF from INP and from INN to VSS: the detector's own capacitance
 ```
 
 ## Results
