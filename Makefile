@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 4
 
 .PHONY: all test pytest rtl-test logic-test signoff demo sizing clean check-generated regenerate layout layout-png \
-        mismatch-corners crossings drift cal-shift flow datasheet model-params model-plots
+        mismatch-corners crossings drift cal-shift relaxed flow datasheet model-params model-plots
 
 all: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp check-generated layout
 
@@ -124,6 +124,17 @@ CAL_SHIFT := $(BUILD)/cal_shift
 cal-shift: $(VENV)/ok $(BUILD)/cal_fsm_cosim.vvp
 	-signoff sim signoff/slicer.toml cal_shift --corner tt --samples 10 -j $(JOBS) --out $(CAL_SHIFT)
 	$(PYTHON) benches/cal_shift_table.py doc/cal_shift.md $(CAL_SHIFT)
+
+# The calibrated state against the state that RUN relaxes to (the OTA's common-mode range), thirty
+# samples at ss_1v62_0c and tt, outside CI; doc/relaxed.md is made from the runs and lists every
+# failing sample.
+RELAXED := $(BUILD)/relaxed
+RELAXED_SAMPLES := 30
+relaxed: all
+	rm -rf $(RELAXED)
+	-signoff sim signoff/slicer.toml relaxed --corner ss_1v62_0c --samples $(RELAXED_SAMPLES) -j $(JOBS) --out $(RELAXED)/ss_1v62_0c > /dev/null
+	-signoff sim signoff/slicer.toml relaxed --corner tt --samples $(RELAXED_SAMPLES) -j $(JOBS) --out $(RELAXED)/tt > /dev/null
+	$(PYTHON) benches/relaxed_table.py doc/relaxed.md $(RELAXED_SAMPLES) ss_1v62_0c $(RELAXED)/ss_1v62_0c tt $(RELAXED)/tt
 
 # The stock OpenROAD flow on the logic into build/flow, for looking at the result (CI runs it in the
 # flow bench).

@@ -10,8 +10,11 @@ cal: calibration from a supply ramp with the logic in the loop, then the residua
 * +1 mV, the detector's common mode steps by -50 mV and back and by +50 mV and back, with 1 us edges,
 * each held 50 us. The deck writes the stage's output, the input, the step and OUT (cm_step.txt); the
 * post script benches/cm_step.py refers the stage output to the threshold seen on the ramps.
-* Figures: time_us (EN to DONE), residual_mv, code, hyst_mv (info), upstep_us (info); from the post
-* script cm_margin_mv and cm_out_edges.
+* The OTA's output common mode against VREF is read over the last microsecond of START, ending 0.5 us
+* before cal_reset falls (the edge itself kicks the outputs for a few us), and just after DONE (RUN);
+* cm_gap_mv is the first less the second.
+* Figures: time_us (EN to DONE), residual_mv, code, hyst_mv (info), upstep_us (info), cm_start_mv,
+* cm_done_mv, cm_gap_mv; from the post script cm_margin_mv and cm_out_edges.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param clock_pulses=0
 .include chain_fixture.inc
@@ -33,10 +36,16 @@ vpat vpat 0 pwl(0 0 150u 0 151u -1m 165u -1m 166u 1m 180u 1m 181u -1m 195u -1m 2
 .options method=gear
 .control
 set num_threads=1
-save v(out) v(done) v(vpat) v(half) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vcmove) v(xdut.outp) v(xdut.outn)
+save v(out) v(done) v(cal_reset) v(vref) v(vpat) v(half) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(vcmove) v(xdut.outp) v(xdut.outn)
 tran 20n 553u 0 0.2u
 let h = v(half)[0]
 meas tran t_done when v(done)=$&h rise=1
+let cm = (v(xdut.outp) + v(xdut.outn)) / 2 - v(vref)
+meas tran t_release when v(cal_reset)=$&h fall=1
+let t_start_a = t_release - 1.5e-6
+let t_start_b = t_release - 0.5e-6
+meas tran cm_start avg cm from=$&t_start_a to=$&t_start_b
+meas tran cm_done avg cm from=142u to=148u
 meas tran t_upstep when v(out)=$&h rise=1 from=166u to=180u
 meas tran t_up when v(out)=$&h rise=1 from=195u to=245u
 meas tran t_dn when v(out)=$&h fall=1 from=250u to=300u
@@ -58,6 +67,12 @@ echo "residual_mv = $&residual_mv"
 echo "code = $&code"
 echo "hyst_mv = $&hyst_mv"
 echo "upstep_us = $&upstep_us"
+let cm_start_mv = cm_start * 1e3
+let cm_done_mv = cm_done * 1e3
+let cm_gap_mv = cm_start_mv - cm_done_mv
+echo "cm_start_mv = $&cm_start_mv"
+echo "cm_done_mv = $&cm_done_mv"
+echo "cm_gap_mv = $&cm_gap_mv"
 let vd = v(xdut.outp) - v(xdut.outn)
 set wr_singlescale
 wrdata cm_step.txt vd v(vpat) v(vcmove) v(out)
