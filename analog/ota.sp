@@ -11,7 +11,7 @@ XM2 D2 XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=33.6 L=2 nf=1 ad=9.744 as=9.744
 * (ss) to 0.47 V (ff) below the pair's, so a common-mode step at XP/XN cannot turn them on (design review R31).
 * At the op 0.35 nA each (ss), 1.8 nA after XP/XN fall 46 mV, 14 pA (tt), 1 pA (ff).
 * With XP/XN at 0 V they take the tail at VGS = VBN - 0.10 V: 0.90 uA each (0.87 W=4, 0.63 W=1)
-* against the fixed loads' 0.8 uA, in START and RUN alike.
+* against the fixed loads' 0.4 uA, in START and RUN alike.
 * headroom ss: VDS 0.69 V against VDSsat 0.04 V (same drain and source as the pair)
 XMK1 D1 VBN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMK2 D2 VBN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -28,26 +28,29 @@ XMT7 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.
 XMT8 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT9 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT10 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fixed loads: 4 bias units per side, pfet_01v8 W=2 L=2 at 0.1 uA/um: gm/ID 15.7 /V, gm/gds 1125,
-* |VGS| 1.029 V (ss 1.087 V): 0.8 uA, less than the 1.0 uA the pair pulls and the 0.9 uA of a
-* kicker with the pair off, so that the kickers can always pull D1/D2 down (start-up). gds 5 nS
-* each: the load barely loads D1.
+* fixed loads: 2 bias units per side, pfet_01v8 W=2 L=2 at 0.1 uA/um: gm/ID 15.7 /V, gm/gds 1125,
+* |VGS| 1.029 V (ss 1.087 V): 0.4 uA of the 1.0 uA that the pair pulls, so that the kickers' 0.9 uA
+* always pulls D1/D2 down (start-up) and the CMFB carries the rest. The fixed share is kept small:
+* it follows VBP, whose reference devices (bias XMN2, XMP1) are not the tail's (XMN1), and the CMFB
+* must absorb the difference in every sample (doc/failures/ota-cmfb-range.md).
 * headroom ss: |VDS| = VSG(M5) = 0.61 V against VDSsat 0.08 V
 XML1A D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML1B D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML1C D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML1D D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML2A D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML2B D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML2C D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML2D D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* CMFB-controlled loads: one CMFB mirror unit each (pfet_01v8_lvt W=1.54 L=1, gm/ID 15 /V: id/W
-* 0.13 uA/um -> 0.2 uA; gm/gds 69, |VGS| 0.444 V; ss 0.585 V, ff 0.276 V), 1:1 with XMC3.
-* A unit, not a wider device: the lvt models are binned in W, and a 2:1 pair of unequal widths
-* mirrored 1.5:1 (doc/failures/ota-cmfb-mirror.md).
-* headroom ss: |VDS| 0.61 V against VDSsat 0.07 V
-XM3 D1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
-XM4 D2 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+* CMFB-controlled loads: 3 CMFB mirror units per side, 0.6 uA at balance, 0 to 1.2 uA over the CMFB's
+* range, so the loads span 0.4 to 1.6 uA against the 1.0 uA that they must match.
+* Mirror unit pfet_01v8_lvt W=0.42 L=4, 0.2 uA: gm/ID 6.7 /V, |VGS| 0.74 V (ss 0.85 V, ff 0.60 V),
+* gm/gds 278. Long and narrow for matching: the kit's lvt pfet mismatch falls with L, hardly with W.
+* A copy's error is 7.2 % sigma against 14.3 % for the W=1.54 L=1 unit of about the same gate area
+* (benches/mirror_unit.sp, 40 samples at tt), so the CMFB's internal pole stays where it was.
+* headroom ss: |VDS| 0.61 V against VDSsat 0.27 V (0.38 V at the range's top)
+XM3A D1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3B D1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3C D1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4A D2 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4B D2 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4C D2 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- second stage
 * pfet_01v8_lvt L=1, gm/ID 15 /V: id/W 0.13 uA/um -> W=6.16 at 0.8 uA (gm/gds 69; ss 15.9 /V,
 * ff 13.9 /V); gm2 = 12.6 uA/V (tt op). lvt for headroom: D1 = VDD - 0.61 V = 1.01 V at ss
@@ -90,19 +93,31 @@ XRS1 CMSP VCMS VSS sky130_fd_pr__res_high_po W=0.35 L=4013.3
 XRS2 CMSN VCMS VSS sky130_fd_pr__res_high_po W=0.35 L=4013.3
 XCB1 VCMS CMSP sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 XCB2 VCMS CMSN sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
-* ---- CMFB amplifier: nfet_01v8_lvt pair L=1, gm/ID 25 /V: id/W 0.0381 uA/um -> W=5.25 at 0.2 uA
-* (gm/gds 73; ss 26.8 /V, ff 22.4 /V)
-* headroom ss: VCMS and VREF at 0.80/0.81 V, VGS 0.49 V, VDS 0.72 V against VDSsat 0.04 V
-XMC1 CMC VCMS CTAIL VSS sky130_fd_pr__nfet_01v8_lvt W=5.25 L=1 nf=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-XMC2 CMR VREF CTAIL VSS sky130_fd_pr__nfet_01v8_lvt W=5.25 L=1 nf=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-* CMFB tail: 2 bias units (0.4 uA), nfet_01v8 W=2 L=2
-* headroom ss: VDS 0.32 V against VDSsat 0.05 V
-XMCT1 CTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCT2 CTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diode loads: the CMFB mirror unit (pfet_01v8_lvt W=1.54 L=1, 0.2 uA at gm/ID 15 /V); XMC3's gate
-* drives XM3/XM4; XMC4 keeps XMC2's drain at the same voltage as XMC1's (balanced pair). L=1, not 2:
-* the gates of XMC3 + XM3 + XM4 make the CMFB's internal pole (doc/failures/ota-cmfb-pole.md).
-* headroom ss: |VDS| = |VGS| 0.57 to 0.59 V, which leaves XMC1/XMC2 0.72 V
-XMC3 CMC CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
-XMC4 CMR CMR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.54 L=1 nf=1 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+* ---- CMFB amplifier: nfet_01v8_lvt pair L=1, gm/ID 24 /V: id/W 0.0762 uA/um -> W=5.25 at 0.4 uA
+* (gm/gds 73; ss 25.4 /V, ff 21.5 /V), gm 9.5 uA/V
+* headroom ss: VCMS and VREF at 0.80/0.81 V, VGS 0.47 V, VDS 0.43 V (CMC at VDD - 0.85 V) against
+* VDSsat 0.04 V
+XMC1 CMC VCMS CS1 VSS sky130_fd_pr__nfet_01v8_lvt W=5.25 L=1 nf=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+XMC2 CMR VREF CS2 VSS sky130_fd_pr__nfet_01v8_lvt W=5.25 L=1 nf=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+* degeneration: each source its own tail, XRD between them. gm R / 2 = 1.9 cuts the pair's
+* transconductance 2.9 times, which the 1.5:1 mirror brings back to 2.5 uA/V of load current per
+* volt of output common mode on each side, the CM loop gain of a plain pair into a 1:1 mirror, while
+* the range reaches 1.2 uA. res_high_po W=0.35 L=400.5: 400 kOhm (434 ss, 361 ff).
+XRD CS1 CS2 VSS sky130_fd_pr__res_high_po W=0.35 L=400.5
+* lead: XCD bypasses XRD above 1/(2 pi XRD XCD) = 1.3 MHz, up to 3.9 MHz, just below the CM
+* crossover (1.5 to 1.7 MHz), against the CMFB mirror's pole. XCD 0.30 pF (12.1 um square).
+XCD CS1 CS2 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
+* CMFB tails: 2 bias units each side (0.4 uA), nfet_01v8 W=2 L=2
+* headroom ss: VDS 0.34 V against VDSsat 0.05 V
+XMCT1A CS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT1B CS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT2A CS2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT2B CS2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode loads: 2 CMFB mirror units each (0.4 uA at balance); XMC3's gate drives XM3/XM4 (2:3);
+* XMC4 keeps XMC2's drain at the same voltage as XMC1's (balanced pair).
+* headroom ss: |VDS| = |VGS| 0.85 V, which leaves XMC1/XMC2 0.43 V
+XMC3A CMC CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC3B CMC CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC4A CMR CMR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC4B CMR CMR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ota

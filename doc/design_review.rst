@@ -2,8 +2,9 @@ Design review
 =============
 
 One row for each finding of the design reviews: the plan (R1 to R15), the first circuit (R16 to R18),
-the core and model work before it started (R19 to R23) and the later work (R24 to R38, the slicer in
-the field; R25 to R29 and R35 belong to the gain pins and the envelope detector, not built yet). Severity is **high** where a row of the
+the core and model work before it started (R19 to R23), the later work (R24 to R38, the slicer in
+the field; R25 to R29 and R35 belong to the gain pins and the envelope detector, not built yet) and
+a run of mismatch samples on the chain (R39). Severity is **high** where a row of the
 specification fails or the function is lost, **medium** where a figure loses its margin or a check
 could pass a faulty design, and **low** where only cost or run time is at stake. Runs: **CI** is
 ``.ci/run`` on a clean clone (``signoff run`` on signoff/slicer.toml and signoff/core.toml), with the
@@ -283,7 +284,7 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
      - low
      - The cal deck carries the common-mode steps and the pattern deck the THR change and the OOK
        packet, so they share the calibration; the overload run is 6 ms, twice the slowest recovery.
-     - CI wall time in the closing note of the work (@CIWALL@).
+     - CI wall time, given in each closing note.
    * - R37
      - THR's adder would be rebuilt for a seven-bit code.
      - low
@@ -295,4 +296,11 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
      - A quiet row at the OOK setting alone cannot fail.
      - medium
      - quiet also counts OUT's edges at THR = 0 and 1 and compares them with the model's count.
-     - quiet bench, rows quiet_model_thr0 and quiet_model_thr1 (CI, @QUIET@).
+     - quiet bench, rows quiet_model_thr0 and quiet_model_thr1 (CI; quiet_model_thr1 is unmet at ff and
+       stands in signoff/pending).
+   * - R39
+     - Mismatch beyond the CMFB's range: the OTA latches high at ss, or START stores a state that RUN
+       leaves.
+     - high
+     - Fixed loads 0.4 uA; CMFB-controlled loads span 0 to 1.2 uA.
+     - make relaxed; rows start_cm and residual_relaxed (CI).
