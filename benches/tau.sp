@@ -5,7 +5,12 @@ tau: high-pass corner of the chain in RUN from the detector's source (design rev
 * |H| rises through 0.707 of its largest value in the sweep (gain_max), and tau_ms = 1 / (2 pi f_hp)
 * is the time constant with which the stage returns to its stored state.
 * gmin 1e-15, not ngspice's 1e-12: each junction on XP/XN would otherwise add 1e-12 S across Cf,
-* about 1 % of the pseudo-resistors' 1e-10 S apiece.
+* about 1 % of the pseudo-resistors' 1e-10 S apiece. The pseudo-resistors and their replicas carry pA,
+* and with the default settings the operating point failed in some samples and fell back on a 10 us
+* pseudo-transient that left the replicas' gates unsettled (tau 0.02 ms). Hence rshunt 1e14 Ohm from
+* every node to ground (1e-4 of a pseudo-resistor's conductance) and the optran line below: a
+* fallback then runs 200 ms, past the replicas' settling (samples at ss and tt gave the same tau by
+* either path, 1.38 and 1.47 ms).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/bias.sp
 .include ../analog/ota.sp
@@ -15,7 +20,7 @@ tau: high-pass corner of the chain in RUN from the detector's source (design rev
 .include ../analog/trim_dac.sp
 .include ../analog/gain_stage.sp
 .include ../analog/slicer_analog.sp
-.options gmin=1e-15
+.options gmin=1e-15 rshunt=1e14
 
 vdd vdd 0 {vdd}
 vref vref 0 {vdd/2}
@@ -42,6 +47,7 @@ cout out 0 5f
 
 .control
 set num_threads=1
+optran 1 1 1 100u 200m 0
 ac dec 50 1 10k
 let mh = mag(v(xdut.outp) - v(xdut.outn))
 meas ac gain_max max mh
