@@ -43,7 +43,8 @@ XML2B D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.5
 * Mirror unit pfet_01v8_lvt W=0.42 L=4, 0.2 uA: gm/ID 6.7 /V, |VGS| 0.74 V (ss 0.85 V, ff 0.60 V),
 * gm/gds 278. Long and narrow for matching: the kit's lvt pfet mismatch falls with L, hardly with W.
 * A copy's error is 7.2 % sigma against 14.3 % for the W=1.54 L=1 unit of about the same gate area
-* (benches/mirror_unit.sp, 40 samples at tt), so the CMFB's internal pole stays where it was.
+* (benches/mirror_unit.sp, 40 samples at tt). Eight such gates on CMC at gm/ID 6.7 put the CMFB's
+* internal pole about three times lower than three W=1.54 L=1 gates did; XCD answers it.
 * headroom ss: |VDS| 0.61 V against VDSsat 0.27 V (0.38 V at the range's top)
 XM3A D1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM3B D1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

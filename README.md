@@ -109,11 +109,11 @@ toward its mean, by a small part of the on-level over the specification's 16 chi
 - doc/datasheet.md: the datasheet (pins, operating conditions, results with the netlist and run of
   each figure, the offset before and after calibration, the model, curves and design notes), made
   by `make datasheet` from a sign-off run, the runs of `make cal-shift` and the model.
-- doc/design_review.rst: the design review's table, one row a finding (R1 to R23) with its failing
+- doc/design_review.rst: the design review's table, one row a finding (R1 to R39) with its failing
   case, severity, fix and the test or run that covers it.
 - doc/failures/: one short note for each design failure met, with its cause and fix.
-- doc/mismatch-corners.md, doc/crossings.md, doc/drift.md, doc/cal_shift.md: the tables of the runs
-  outside CI.
+- doc/mismatch-corners.md, doc/crossings.md, doc/drift.md, doc/cal_shift.md, doc/relaxed.md: the
+  tables of the runs outside CI.
 - flow/README.md: the stock OpenROAD flow on the logic, and how its clock gate is mapped.
 
 ![OUT against the input envelope at tt](doc/pattern_tt.png)
@@ -155,8 +155,8 @@ with `make all`, prints signoff/pending and runs `make test`. Also: `make layout
 and its floorplan), `make layout-png` (the layout PNGs in doc/), `make rtl-test` (the Icarus test of
 the logic alone), `make regenerate` (the generated netlist and pattern source), `make sizing` (the
 gm/ID and delay tables, a few minutes), and the runs outside CI `make mismatch-corners`,
-`make crossings`, `make drift` and `make cal-shift` (each some minutes on JOBS=4 cores; each writes
-its table in doc/). `make logic-test` runs the cocotb bench alone, `make flow` the stock OpenROAD
+`make crossings`, `make drift`, `make cal-shift` and `make relaxed` (each some minutes on JOBS=4
+cores; each writes its table in doc/). `make logic-test` runs the cocotb bench alone, `make flow` the stock OpenROAD
 flow into build/flow, `make model-params` refits model/params/tt.json (which the logic's bench
 reads) and `make datasheet` remakes doc/datasheet.md and its PNGs after `make signoff` and
 `make cal-shift`.
