@@ -1,11 +1,12 @@
 """The calibrated state against the state that RUN relaxes to (the OTA's common-mode range).
 
 Command bench. The first deck (relaxed_cal.cir) calibrates from a supply ramp with the logic in the
-loop, reads the OTA's output common mode where START ends and the residual just after DONE. The
+loop, reads the OTA's output common mode at the end of START and the residual just after DONE. The
 second (relaxed_run.cir) holds that code on the trim pins with the controls at RUN, takes the
 operating point, which is the state that the stored charge on Cin and Cf relaxes to, reads the
 output common mode there and measures the residual from it on the same ramps. Both decks hold the
-same devices in the same order and share the sample's header, so they draw the same mismatch.
+same devices in the same order and share the sample's header, so they draw the same mismatch. An
+operating point with XP/XN away from their outputs is not settled and gives no figure.
 """
 
 import os

@@ -35,8 +35,7 @@ xdut vdd 0 inp inn vref ibias out run run run k5 k4 k3 k2 k1 k0 slicer_analog
 cout out 0 5f
 vhalf half 0 {vdd/2}
 rhalf half 0 1meg
-* near the RUN state, the pseudo-resistors' replica gates too (as the tau bench): without them the
-* Newton iteration failed in a sample at ss, and its pseudo-transient fallback settles where it may
+* near the RUN state, the pseudo-resistors' replica gates too (as the tau bench)
 .nodeset v(xdut.outp)={vdd/2} v(xdut.outn)={vdd/2} v(xdut.xgain.xp)={vdd/2} v(xdut.xgain.xn)={vdd/2}
 .nodeset v(xdut.xgain.xota.d1)={vdd-0.45} v(xdut.xgain.xota.d2)={vdd-0.45}
 .nodeset v(xdut.xgain.xcap.gpp)={vdd/2-0.3} v(xdut.xgain.xcap.gpn)={vdd/2-0.3}

@@ -36,41 +36,42 @@ ff_1v98_70c (ff, 1.98 V, 70 C, res and cap low).
 
 | # | Row (specification) | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|---|
-| 1 | Residual offset after calibration, input-referred | +-0.3 mV | -0.031 mV | -0.033 mV | -0.026 mV | cal |
-| 1 | the same, ten fixed-seed mismatch samples at tt | +-0.3 mV | -0.051 to +0.004 mV | | | cal |
+| 1 | Residual offset after calibration, input-referred | +-0.3 mV | -0.059 mV | -0.057 mV | -0.062 mV | cal |
+| 1 | the same, ten fixed-seed mismatch samples at tt | +-0.3 mV | -0.088 to -0.019 mV | | | cal |
 | 2 | Pattern at a 2 mV step, after calibration (extracted core) | 16 of 16 chips | 16 | 16 | 16 | pattern |
-| 3 | Upper -3 dB frequency, from the detector's source | >= 100 kHz | 120.0 kHz | 108.2 kHz | 132.8 kHz | ac |
-| 4 | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | <= 150 uV | 20.4 uV | 19.0 uV | 23.2 uV | noise |
-| 5 | Supply current, clock stopped (tt, 1.8 V) | <= 12 uA | 6.29 uA | | | idle |
-| 10 | Stretch: supply current | <= 8 uA | 6.29 uA (met) | | | idle |
+| 3 | Upper -3 dB frequency, from the detector's source | >= 100 kHz | 121.7 kHz | 109.1 kHz | 136.9 kHz | ac |
+| 4 | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | <= 150 uV | 18.3 uV | 17.1 uV | 20.7 uV | noise |
+| 5 | Supply current, clock stopped (tt, 1.8 V) | <= 12 uA | 6.72 uA | | | idle |
+| 10 | Stretch: supply current | <= 8 uA | 6.72 uA (met) | | | idle |
 | 6 | Calibration from EN, after a supply ramp | <= 150 us | 119.5 us | 119.5 us | 119.5 us | cal |
-| 7 | Phase margin, OTA (worse of START and RUN) | >= 55 deg | 73.3 | 75.7 | 72.6 | ota_loop |
-| 7 | Phase margin, OTA common-mode loop | >= 55 deg | 69.2 | 72.3 | 66.0 | cm_loop |
+| 7 | Phase margin, OTA (worse of START and RUN) | >= 55 deg | 71.6 | 74.1 | 73.5 | ota_loop |
+| 7 | Phase margin, OTA common-mode loop | >= 55 deg | 83.9 | 89.1 | 77.9 | cm_loop |
 | 7 | Phase margin, replica-bias loop | >= 55 deg | 73.5 | 74.0 | 72.2 | replica_loop |
-| | Self-biased loops settled after the supply ramp | <= 40 us | 22.3 us | 18.0 us | 25.6 us | startup |
-| | Trim step, largest of 63, input-referred | <= 0.1 mV | 0.070 mV | 0.070 mV | 0.071 mV | trim |
-| | Trim range beyond the untrimmed offset, ten samples at tt | >= 0 mV | 1.38 to 2.02 mV | | | trim |
+| | Self-biased loops settled after the supply ramp | <= 40 us | 12.6 us | 15.9 us | 17.5 us | startup |
+| | Trim step, largest of 63, input-referred | <= 0.1 mV | 0.072 mV | 0.072 mV | 0.075 mV | trim |
+| | Trim range beyond the untrimmed offset, ten samples at tt | >= 0 mV | 1.43 to 2.18 mV | | | trim |
 | | Comparator hysteresis at its input, ten samples at each corner (core) | <= 10 mV | 0.031 to 0.046 mV | 0.034 to 0.043 mV | 0.032 to 0.076 mV | cmp_switch |
 | | Phase margin, comparator's first-stage CM loop (core) | >= 55 deg | 78.9 | 79.9 | 77.7 | cmp_cm_loop |
-| 8 | Model against the transistors, worst of three input-referred thresholds (model) | <= 0.1 mV | 0.027 mV | 0.033 mV | 0.017 mV | model |
-| 9 | Stretch: bit error rate at a 1 mV step (model) | <= 1e-3 | 1.2e-17 (met) | | | model |
+| 8 | Model against the transistors, worst of three input-referred thresholds (model) | <= 0.1 mV | 0.030 mV | 0.035 mV | 0.032 mV | model |
+| 9 | Stretch: bit error rate at a 1 mV step (model) | <= 1e-3 | 9.0e-20 (met) | | | model |
 | | Logic: failures in the cocotb bench against the model and the Icarus reset test | 0 | 0 | | | logic |
-| | Logic: worst setup or hold slack, slow and fast, 5 % derate (stock flow) | >= 0 ns | 0.155 ns | | | flow |
+| | Logic: worst setup or hold slack, slow and fast, 5 % derate (stock flow) | >= 0 ns | 0.157 ns | | | flow |
 | | Logic: routing, antenna and DRC violations (stock flow) | 0 | 0 | | | flow |
 
-Information from the same runs: stage gain 19.71 (tt), 19.75 (ss), 19.61 (ff) with its phase at
-1 kHz -0.4 deg (the chain's sign, design review R3); -3 dB frequency from the pins 1.0 MHz (tt); noise
-with the detector's 300 kOhm made noisy 37.8 uV (tt); OTA current 4.03 uA; replica output within
-1.1 mV of VREF at every corner; calibrated code 31 at each corner (mismatch samples: 26 to 39); trim
-range about +-2.15 mV at each corner, the step in the mismatch samples 0.065 to 0.078 mV (unit
-sigma(I)/I about 1.3 %); the comparator at both ends of cmp_switch's ramp 0.69 to 0.96 uA in the 30
-samples, and it resolves 1 LSB in 2.1 to 3.0 us there; hysteresis seen on the cal bench's slow ramps
-0.31 to 0.37 mV (chain lag on the ramp included); OUT rises 1.8 to 2.3 us after the cal bench's 2 mV
-up step. The noise figure is the small-signal noise of the RUN state from .noise; ngspice's devices
-are silent in transient, so the noise of the clocked calibration is not simulated. With no carrier
-present OUT toggles on noise, at most about 3.8e5 times a second (model, tt: the comparator's
-hysteresis is about 2 uV referred to the input against 20 uV rms of noise). The OTA, CM
-and replica loop benches carry the comparator itself as the stage's load.
+Information from the same runs: stage gain at 1 kHz 19.53 (tt), 19.64 (ss), 19.08 (ff), its phase
+there +3.4 to +8.6 deg (positive: the chain's sign, design review R3, with the lead of the high-pass
+near 100 Hz); -3 dB frequency from the pins 1.06 MHz (tt); noise with the detector's 300 kOhm made
+noisy 36.7 uV (tt); OTA current 4.42 uA (tt); replica output within 1.1 mV of VREF at every corner;
+calibrated code 31 at each corner (mismatch samples: 24 to 40); trim range about +-2.2 mV at each
+corner, the step in the mismatch samples 0.067 to 0.080 mV; the comparator at both ends of
+cmp_switch's ramp 0.69 to 0.96 uA in the 30 samples, and it resolves 1 LSB in 2.1 to 3.0 us there;
+hysteresis seen on the cal bench's slow ramps 0.28 to 0.38 mV (chain lag on the ramp included); OUT
+rises 1.8 to 2.5 us after the cal bench's 2 mV up step. The noise figure is the small-signal noise of
+the RUN state from .noise; ngspice's devices are silent in transient, so the noise of the clocked
+calibration is not simulated. With no carrier present OUT toggles on noise, about 4.9e4 times a
+second at tt in the model (the comparator's hysteresis is about 2 uV referred to the input against
+17 uV rms of noise). The OTA, CM and replica loop benches carry the comparator itself as the stage's
+load.
 
 Outside CI, with their tables committed: `make mismatch-corners` (cal and pattern with the ten
 samples at the fast and slow corners, doc/mismatch-corners.md), `make crossings` (each block's
