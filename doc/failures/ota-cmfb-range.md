@@ -1,13 +1,12 @@
 # OTA: the common-mode feedback runs out of range in mismatch samples
 
 **Seen:** `make relaxed` on the landed OTA (30 samples at ss_1v62_0c and at tt, the drawn core
-extracted): at tt, sample 19 moved from -0.062 mV just after DONE to +0.359 mV at the RUN operating
-point, its output common mode 79 mV above VREF at the end of START against 18 mV in RUN, and sample
-3 from -0.020 to +0.215 mV (74 against 24 mV). Samples 18 and 25 had a RUN operating point with both
-outputs at 0 V. At ss_1v62_0c sample 19 moved to +0.317 mV (70 against 25 mV), sample 3 to +0.150
-mV, and sample 18 had its outputs at 0 V. These come from the bench's first version (start common
-mode read at the reset's edge, no nodesets on the pseudo-resistors' replicas); there two ss samples
-gave no figure, their operating point failing.
+extracted): 7 of 60 samples fail. At tt sample 19 moved from -0.062 mV just after DONE to +0.367 mV
+at the RUN operating point, its output common mode 88 mV above VREF at the end of START against 18
+mV in RUN, and sample 3 from -0.020 to +0.215 mV (82 against 24 mV). In samples 18 and 25 the RUN
+operating point has both outputs at 0 V, and no OUT edge comes on the ramps. At ss_1v62_0c sample 19
+moved from -0.056 to +0.321 mV (77 against 25 mV), sample 3 from -0.069 to +0.152 mV (75 against 30
+mV), and sample 18 has its outputs at 0 V in RUN.
 
 A START operating point of the whole chain with the gates of the fixed loads moved away from VBP (a
 deck run by hand, nominal devices, not kept) latched at 10 to 20 mV of shift: the outputs at 0 V for
