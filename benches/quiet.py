@@ -7,8 +7,9 @@ input-referred noise is injected as a seeded waveform at the detector's source:
     model_ac_noise.cir   .ac and .noise of the chain in RUN (the model bench's deck): the density
                          that the waveform is drawn from, and the chain's response for the model
     quiet_chain.cir      the chain with the logic: calibration, slow ramps at THR = 0 and 1 (the
-                         input-referred thresholds), then the noise for one window each at THR = 0,
-                         1 and the OOK setting, OUT's edges counted over the window's last TCOUNTS
+                         input-referred thresholds), then the noise for one window at THR = 0, 1 or
+                         the OOK setting, OUT's edges counted over the window's last TCOUNTS; one
+                         run a window, the three side by side
     model_cmp.cir        the comparator's hysteresis, its first stage's pole at the trip point and
                          its delay (the model bench's deck), beside the chain run
 
@@ -49,13 +50,16 @@ TRAMP = 100e-6
 VSPAN = 0.4e-3
 TWIN = 2 * THOLD + 2 * TRAMP
 TNOISE = TFIRST + 2 * TWIN + 20e-6
-# Each window settles for TSETTLE after THR changes, then counts. Counts over 1 ms at THR = 0 and 1
-# scattered by up to 1.8 times between two windows at levels of equal size (ss: 24 and 44), so those
-# two count over 2 ms; the OOK window counts over 1 ms.
+# Each window settles for TSETTLE after the noise starts, then counts. Counts over 1 ms at THR = 0
+# and 1 scattered by up to 1.8 times between two windows at levels of equal size (ss: 24 and 44), so
+# those two count over 2 ms; the OOK window counts over 1 ms. Each window is a run of its own from
+# power-up (the same deck to TNOISE), so the three run side by side.
 TSETTLE = 50e-6
 TCOUNTS = (2.0e-3, 2.0e-3, 1.0e-3)
-WINDOW_ENDS = tuple(TNOISE + sum(TSETTLE + c for c in TCOUNTS[:k + 1]) for k in range(3))
-TSTOP = WINDOW_ENDS[-1]
+WINDOW_ENDS = tuple(TNOISE + TSETTLE + c for c in TCOUNTS)
+# One noise record for the three windows, each window playing its own slice of it from TNOISE.
+RECORD_STARTS = tuple(sum(TSETTLE + c for c in TCOUNTS[:k]) for k in range(3))
+RECORD = sum(TSETTLE + c for c in TCOUNTS)
 # The waveform's step: the transistors' count depends on the noise above 1 MHz, which the model's
 # poles call negligible (doc/failures/quiet-noise-step.md), so the step stays at 0.2 us.
 DT = 0.2e-6
@@ -111,10 +115,10 @@ def injected_psd(freq_hz, noise_freq_hz, noise_v_rthz, dt):
 
 # DECKS
 
-def thr_sources():
-    """THR's four pins as PWL sources: 0, then 1 in the second ramp window, 0 again for the first
-    noise window, 1 for the second and the OOK setting for the third."""
-    changes = [(TFIRST + TWIN, 1), (TFIRST + 2 * TWIN, 0), (WINDOW_ENDS[0], 1), (WINDOW_ENDS[1], THR_OOK)]
+def thr_sources(window):
+    """THR's four pins as PWL sources: 0, then 1 in the second ramp window, then the window's
+    setting from the end of the ramps."""
+    changes = [(TFIRST + TWIN, 1), (TFIRST + 2 * TWIN, WINDOW_THR[window])]
     lines = []
     for bit in reversed(range(THR_BITS)):
         points = ["0 0"]
@@ -128,17 +132,24 @@ def thr_sources():
     return "\n".join(lines)
 
 
-def timeline():
+def window_files(window):
+    """The noise file that window's run plays and the file that it writes."""
+    name = WINDOW_NAMES[window]
+    return f"quiet_noise_{name}.txt", f"quiet_chain_{name}.txt"
+
+
+def timeline(window):
+    noise_file, data_file = window_files(window)
     return {"@TFIRST@": f"{TFIRST:.9g}", "@THOLD@": f"{THOLD:.9g}", "@TRAMP@": f"{TRAMP:.9g}",
             "@VSPAN@": f"{VSPAN:.9g}", "@TNOISE@": f"{TNOISE:.9g}",
-            "@THROOK@": str(THR_OOK), "@TSTOP@": f"{TSTOP:.9g}", "@DT@": f"{DT:.9g}",
-            "@THR@": thr_sources()}
+            "@THROOK@": str(THR_OOK), "@TSTOP@": f"{WINDOW_ENDS[window]:.9g}", "@DT@": f"{DT:.9g}",
+            "@THR@": thr_sources(window), "@NOISEFILE@": noise_file, "@DATAFILE@": data_file}
 
 
-def deck_text(name, header, netlist, schematics=()):
+def deck_text(name, header, netlist, schematics=(), window=None):
     text = trim.fill(os.path.join(HERE, f"{name}.cir"), header, netlist, schematics)
     if name == "quiet_chain":
-        for key, value in timeline().items():
+        for key, value in timeline(window).items():
             text = text.replace(key, value)
     for number, line in enumerate(text.splitlines(), 1):
         if "@" in line and not line.lstrip().startswith("*"):
@@ -167,38 +178,37 @@ def read_noise(path):
     return wrdata.noise_density(path, BenchError)
 
 
-def chain_edges(rows, vdd):
-    """From quiet_chain.txt (time and value of vpat, out, done): the input-referred thresholds at
+def chain_edges(rows, vdd, window):
+    """From one window's run (time and value of vpat, out, done): the input-referred thresholds at
     THR = 0 and 1 (mV, the mean of the input at OUT's rising and falling edges on the ramps) and
-    OUT's edges in each noise window's counting time (TCOUNTS)."""
+    OUT's edges in the window's counting time (TCOUNTS)."""
+    name = window_files(window)[1]
     data = np.array(rows, dtype=float)
     if data.ndim != 2 or data.shape[1] != 6:
-        raise BenchError("quiet_chain.txt needs 6 columns: time and value of vpat, out, done")
+        raise BenchError(f"{name} needs 6 columns: time and value of vpat, out, done")
     t = data[:, 0]
     if not (np.allclose(t, data[:, 2]) and np.allclose(t, data[:, 4])):
-        raise BenchError("quiet_chain.txt: the time columns disagree")
-    if np.any(np.diff(t) < 0) or t[-1] < TSTOP * (1 - 1e-6):
-        raise BenchError("quiet_chain.txt: time goes backwards or stops before the last window")
+        raise BenchError(f"{name}: the time columns disagree")
+    end = WINDOW_ENDS[window]
+    if np.any(np.diff(t) < 0) or t[-1] < end * (1 - 1e-6):
+        raise BenchError(f"{name}: time goes backwards or stops before the window's end")
     vin, out, done = data[:, 1], data[:, 3], data[:, 5]
     half = vdd / 2
     if np.interp(TFIRST - 5e-6, t, done) < half:
-        raise BenchError("DONE had not risen before the first ramp: no calibration")
+        raise BenchError(f"{name}: DONE had not risen before the first ramp: no calibration")
     thresholds = []
     for k in range(2):
         start = TFIRST + k * TWIN
         ramp_down = start + 2 * THOLD + TRAMP
         for at, level in ((start + THOLD, -VSPAN), (start + THOLD + TRAMP, VSPAN), (ramp_down + TRAMP, -VSPAN)):
             if abs(np.interp(at, t, vin) - level) > 0.01 * VSPAN:
-                raise BenchError(f"the input at {at * 1e6:.1f} us is not {level * 1e3:g} mV: the deck's "
-                                 "timeline differs from the bench's")
+                raise BenchError(f"{name}: the input at {at * 1e6:.1f} us is not {level * 1e3:g} mV: the "
+                                 "deck's timeline differs from the bench's")
         mean, up, down = edges.window_threshold(t, vin, out, half, (start + THOLD, ramp_down),
                                                 (ramp_down, start + TWIN - 1e-6), BenchError)
         thresholds.append({"mv": mean * 1e3, "up_mv": up * 1e3, "down_mv": down * 1e3})
-    counts = []
-    for k in range(3):
-        end = WINDOW_ENDS[k]
-        counts.append(edges.count_edges(t, out, half, end - TCOUNTS[k], end, BenchError))
-    return thresholds, counts
+    count = edges.count_edges(t, out, half, end - TCOUNTS[window], end, BenchError)
+    return thresholds, count
 
 
 def model_edges(poles_hz, highpass_hz, cmp_pole_hz, noise_freq, density, hyst_in_mv, delay_us, thresholds_mv,
@@ -241,22 +251,35 @@ def main():
             if not os.path.isfile(path):
                 raise BenchError(f"{path} does not exist")
         schematics = trim.undrawn_leaves(open(netlist).read())
-        for name in ("model_ac_noise", "model_cmp", "quiet_chain"):
+        for name in ("model_ac_noise", "model_cmp"):
             with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
                 handle.write(deck_text(name, header, netlist, schematics))
         run_deck(folder, "model_ac_noise")
         noise_freq, density = read_noise(os.path.join(folder, "model_noise.txt"))
-        count = int(round((TSTOP - TNOISE) / DT)) + 2
+        count = int(round(RECORD / DT)) + 2
         samples, f_low, f_high = noise_samples(noise_freq, density, DT, count,
                                                SEED_BASE + (int(seed) if seed else 0))
-        write_noise(os.path.join(folder, "quiet_noise.txt"), TNOISE, DT, samples)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = []
+        for window, name in enumerate(WINDOW_NAMES):
+            first = int(round(RECORD_STARTS[window] / DT))
+            last = first + int(round((TSETTLE + TCOUNTS[window]) / DT)) + 2
+            write_noise(os.path.join(folder, window_files(window)[0]), TNOISE, DT, samples[first:last])
+            runs.append(f"quiet_chain_{name}")
+            with open(os.path.join(folder, f"{runs[-1]}.sp"), "w") as handle:
+                handle.write(deck_text("quiet_chain", header, netlist, schematics, window))
+        with ThreadPoolExecutor(max_workers=1 + len(runs)) as pool:
             cmp_run = pool.submit(run_deck, folder, "model_cmp")
-            chain_run = pool.submit(run_deck, folder, "quiet_chain")
+            chain_runs = [pool.submit(run_deck, folder, name) for name in runs]
             cmp_figures = cmp_run.result()
-            chain_run.result()
-        thresholds, counts = chain_edges(wrdata.read_columns(os.path.join(folder, "quiet_chain.txt"), 6,
-                                                             BenchError), vdd)
+            for run in chain_runs:
+                run.result()
+        counts = []
+        for window in range(len(WINDOW_NAMES)):
+            path = os.path.join(folder, window_files(window)[1])
+            window_thresholds, window_count = chain_edges(wrdata.read_columns(path, 6, BenchError), vdd, window)
+            if window == 0:
+                thresholds = window_thresholds
+            counts.append(window_count)
         freq_ac, h = read_ac(os.path.join(folder, "model_ac.txt"))
         step = thresholds[1]["mv"] - thresholds[0]["mv"]
         levels = [thresholds[0]["mv"] + thr * step for thr in WINDOW_THR]

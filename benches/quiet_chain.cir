@@ -1,10 +1,10 @@
-quiet: OUT's edges on the chain's own noise with no carrier, at THR = 0, 1 and the OOK setting
-* Deck template of the quiet bench (benches/quiet.py fills @HEADER@, @NETLIST@, @ROOT@ and the
-* timeline). The whole chain with the logic in d_cosim, as the cal bench (benches/chain_drive.inc).
-* After DONE the envelope ramps slowly across the threshold and back at THR = 0, then at THR = 1; then
-* the chain's input-referred noise (quiet_noise.txt, written by the bench from the corner's .noise)
-* is added at the detector's source, with THR at 0, 1 and the OOK setting for one window each.
-* ngspice's devices are silent in transient: this source is the only noise. Writes quiet_chain.txt
+quiet: OUT's edges on the chain's own noise with no carrier, in one window at THR = 0, 1 or the OOK setting
+* Deck template of the quiet bench (benches/quiet.py fills @HEADER@, @NETLIST@, @ROOT@, the timeline
+* and the files of one window). The whole chain with the logic in d_cosim, as the cal bench
+* (benches/chain_drive.inc). After DONE the envelope ramps slowly across the threshold and back at
+* THR = 0, then at THR = 1; then THR takes the window's setting and the chain's input-referred noise
+* (@NOISEFILE@, written by the bench from the corner's .noise) is added at the detector's source.
+* ngspice's devices are silent in transient: this source is the only noise. Writes @DATAFILE@
 * (wrdata: vpat, out, done).
 .include @HEADER@
 .include @NETLIST@
@@ -29,11 +29,11 @@ vlevel vpat nz pwl(0 0 {tfirst-2u} 0 {tfirst} {-vspan}
 + {tfirst+twin+thold} {-vspan} {tfirst+twin+thold+tramp} {vspan} {tfirst+twin+2*thold+tramp} {vspan}
 + {tfirst+2*twin} {-vspan} {tnoise-2u} {-vspan} {tnoise} 0)
 anoise %vd([nz 0]) noise
-.model noise filesource(file="quiet_noise.txt" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
+.model noise filesource(file="@NOISEFILE@" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
 + timerelative=false amplstep=false)
 
 * THRESHOLD PINS
-* 1 in the second ramp window and the second noise window, the OOK setting in the third
+* 0, 1 in the second ramp window, then the window's setting
 @THR@
 
 * SUPPLY HELD AFTER ITS RAMP, TEST MODE OFF
@@ -52,6 +52,6 @@ vti0 ti0 0 0
 set num_threads=1
 save v(vpat) v(out) v(done)
 tran 20n @TSTOP@ 0 @DT@
-wrdata quiet_chain.txt v(vpat) v(out) v(done)
+wrdata @DATAFILE@ v(vpat) v(out) v(done)
 .endc
 .end

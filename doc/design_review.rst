@@ -296,8 +296,8 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
      - A quiet row at the OOK setting alone cannot fail.
      - medium
      - quiet also counts OUT's edges at THR = 0 and 1 and compares them with the model's count.
-     - quiet bench, rows quiet_model_thr0 and quiet_model_thr1 (CI; quiet_model_thr1 is unmet at ff and
-       stands in signoff/pending).
+     - quiet bench, rows quiet_model_thr0 and quiet_model_thr1 (CI; both are unmet at every corner and
+       stand in signoff/pending).
    * - R39
      - Mismatch beyond the CMFB's range: the OTA latches high at ss, or START stores a state that RUN
        leaves.

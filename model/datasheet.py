@@ -397,7 +397,8 @@ def corner_range(folder, bench, name, corner):
 def threshold_section(signoff):
     quiet = corner_figures(signoff, "quiet", ["thr0_mv", "thr1_mv", "thr_step_mv", "thr_ook_mv", "edges_thr0",
                                               "edges_thr1", "edges_ook", "model_edges_thr0", "model_edges_thr1",
-                                              "model_edges_ook", "sigma_uv", "cmp_pole_khz"])
+                                              "model_edges_ook", "sigma_uv", "cmp_pole_khz", "window_ms",
+                                              "window_ook_ms"])
     ook = corner_figures(signoff, "pattern", ["ook_chips_right", "ook_shift_mv"])
     _, model_folder = model_run(signoff)
     model = figures(model_folder, ["toggle_rate_hz", "toggle_thr1_hz", "toggle_ook_hz", "ook_level_model_mv",
@@ -415,24 +416,28 @@ def threshold_section(signoff):
            "the OOK setting. With THR = 0 every off chip would sit on the decision level and read as "
            "noise makes it.\n",
            "| Figure | tt | ss | ff | Source |", "|---|---|---|---|---|"]
+    windows = {quiet[c]["window_ms"] for c in CORNERS}, {quiet[c]["window_ook_ms"] for c in CORNERS}
+    if len(windows[0]) != 1 or len(windows[1]) != 1:
+        raise DatasheetError(f"quiet: the corners count over different windows: {windows}")
+    window, window_ook = (num(w.pop(), 0) for w in windows)
     row = lambda label, key, digits, source: out.append(  # noqa: E731
         f"| {label} | " + " | ".join(num(quiet[c][key], digits) for c in CORNERS) + f" | {source} |")
     row("Decision level at THR = 0 (mV)", "thr0_mv", 3, "quiet, slow ramps")
     row("Decision level at THR = 1 (mV)", "thr1_mv", 3, "quiet, slow ramps")
     row(f"Decision level at THR = {THR_OOK} (mV)", "thr_ook_mv", 3, "quiet, from the two above")
-    row("OUT edges in 1 ms, no carrier, THR = 0", "edges_thr0", 0, "quiet, transistors")
+    row(f"OUT edges in {window} ms, no carrier, THR = 0", "edges_thr0", 0, "quiet, transistors")
     row("the model's count", "model_edges_thr0", 0, "quiet, model")
-    row("OUT edges in 1 ms, no carrier, THR = 1", "edges_thr1", 0, "quiet, transistors")
+    row(f"OUT edges in {window} ms, no carrier, THR = 1", "edges_thr1", 0, "quiet, transistors")
     row("the model's count", "model_edges_thr1", 0, "quiet, model")
-    row(f"OUT edges in 1 ms, no carrier, THR = {THR_OOK}", "edges_ook", 0, "quiet, transistors")
+    row(f"OUT edges in {window_ook} ms, no carrier, THR = {THR_OOK}", "edges_ook", 0, "quiet, transistors")
     row("Noise at the comparator's first stage (uV rms)", "sigma_uv", 1, "quiet, model")
     out.append("| OOK pattern, chips right of 16 | " + " | ".join(num(ook[c]["ook_chips_right"], 0) for c in CORNERS)
                + " | pattern, transistors |")
     out.append("| Baseline shift at the OOK packet's end (mV) | " + " | ".join(num(ook[c]["ook_shift_mv"], 3) for c in CORNERS)
                + " | pattern, transistors |\n")
     out.append("The quiet bench injects the chain's own input-referred noise (its RUN .noise, as a seeded "
-               "waveform, since ngspice's devices are silent in transient) and counts OUT's edges over 1 ms "
-               "at each setting. The model counts Rice's level crossings of the same spectrum through the "
+               "waveform, since ngspice's devices are silent in transient) and counts OUT's edges over "
+               f"{window} ms at THR = 0 and 1 and {window_ook} ms at THR = {THR_OOK}. The model counts Rice's level crossings of the same spectrum through the "
                "fitted chain and the comparator's first stage (its second stage is a limiter), at the "
                "transistors' decision levels. At tt the model gives "
                f"{model['toggle_rate_hz']:.2g}, {model['toggle_thr1_hz']:.2g} and {model['toggle_ook_hz']:.2g} "

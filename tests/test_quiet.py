@@ -19,10 +19,11 @@ VDD = 1.8
 STEP = 0.2e-6
 
 
-def timeline_rows(thresholds_mv=(-0.03, 0.04), lag_mv=0.02, edges_in=(10, 4, 0)):
-    """quiet_chain.txt as the deck writes it: DONE high from 140 us, the two ramp windows with OUT
-    switching at threshold +- lag, then OUT toggling edges_in[k] times in window k's counting time."""
-    t = np.arange(0.0, quiet.TSTOP + STEP / 2, STEP)
+def timeline_rows(window=0, thresholds_mv=(-0.03, 0.04), lag_mv=0.02, edges_in=10):
+    """One window's run as the deck writes it: DONE high from 140 us, the two ramp windows with OUT
+    switching at threshold +- lag, then OUT toggling edges_in times in the window's counting time."""
+    end = quiet.WINDOW_ENDS[window]
+    t = np.arange(0.0, end + STEP / 2, STEP)
     vin = np.zeros_like(t)
     out = np.zeros_like(t)
     for k, thr in enumerate(thresholds_mv):
@@ -39,11 +40,9 @@ def timeline_rows(thresholds_mv=(-0.03, 0.04), lag_mv=0.02, edges_in=(10, 4, 0))
     # the ramp between the windows and after the second
     gap = (t >= quiet.TFIRST + 2 * quiet.TWIN) & (t < quiet.TNOISE)
     vin[gap] = -quiet.VSPAN
-    for k, count in enumerate(edges_in):
-        end = quiet.WINDOW_ENDS[k]
-        for j in range(count):
-            at = end - quiet.TCOUNTS[k] + (j + 0.5) * quiet.TCOUNTS[k] / max(count, 1)
-            out[t >= at] = VDD - out[np.searchsorted(t, at) - 1]
+    for j in range(edges_in):
+        at = end - quiet.TCOUNTS[window] + (j + 0.5) * quiet.TCOUNTS[window] / max(edges_in, 1)
+        out[t >= at] = VDD - out[np.searchsorted(t, at) - 1]
     done = np.where(t >= 140e-6, VDD, 0.0)
     return [(a, b, a, c, a, d) for a, b, c, d in zip(t, vin, out, done)]
 
@@ -90,26 +89,38 @@ def thr_at(lines, at):
 
 
 def test_thr_sources_follow_the_timeline():
-    lines = quiet.thr_sources().splitlines()
-    assert [line.split()[0] for line in lines] == ["vthr3", "vthr2", "vthr1", "vthr0"]
-    expect = [(quiet.TFIRST + quiet.TWIN / 2, 0), (quiet.TFIRST + 1.5 * quiet.TWIN, 1),
-              (quiet.WINDOW_ENDS[0] - 1e-6, 0), (quiet.WINDOW_ENDS[1] - 1e-6, 1),
-              (quiet.WINDOW_ENDS[2] - 1e-6, quiet.THR_OOK)]
-    assert [thr_at(lines, at) for at, _ in expect] == [value for _, value in expect]
+    for window, setting in enumerate(quiet.WINDOW_THR):
+        lines = quiet.thr_sources(window).splitlines()
+        assert [line.split()[0] for line in lines] == ["vthr3", "vthr2", "vthr1", "vthr0"]
+        expect = [(quiet.TFIRST + quiet.TWIN / 2, 0), (quiet.TFIRST + 1.5 * quiet.TWIN, 1),
+                  (quiet.TNOISE, setting), (quiet.WINDOW_ENDS[window] - 1e-6, setting)]
+        assert [thr_at(lines, at) for at, _ in expect] == [value for _, value in expect]
+
+
+def test_windows_play_the_record_in_slices():
+    # the three windows' slices of the noise record join end to end and fill it
+    ends = [start + quiet.TSETTLE + count for start, count in zip(quiet.RECORD_STARTS, quiet.TCOUNTS)]
+    assert quiet.RECORD_STARTS[0] == 0
+    assert list(quiet.RECORD_STARTS[1:]) == pytest.approx(ends[:-1])
+    assert ends[-1] == pytest.approx(quiet.RECORD)
+    assert [end - quiet.TNOISE for end in quiet.WINDOW_ENDS] == pytest.approx(
+        [quiet.TSETTLE + count for count in quiet.TCOUNTS])
 
 
 # MEASUREMENTS
 
 def test_chain_edges_known_answer():
-    thresholds, counts = quiet.chain_edges(timeline_rows(), VDD)
+    thresholds, count = quiet.chain_edges(timeline_rows(), VDD, 0)
     assert thresholds[0]["mv"] == pytest.approx(-0.03, abs=0.003)
     assert thresholds[1]["mv"] == pytest.approx(0.04, abs=0.003)
     assert thresholds[1]["up_mv"] > thresholds[1]["down_mv"]
-    assert counts == [10, 4, 0]
+    assert count == 10
+    assert quiet.chain_edges(timeline_rows(window=1, edges_in=4), VDD, 1)[1] == 4
+    assert quiet.chain_edges(timeline_rows(window=2, edges_in=0), VDD, 2)[1] == 0
 
 
 def test_chain_edges_both_orders_of_thresholds():
-    thresholds, _ = quiet.chain_edges(timeline_rows(thresholds_mv=(0.05, -0.02)), VDD)
+    thresholds, _ = quiet.chain_edges(timeline_rows(thresholds_mv=(0.05, -0.02)), VDD, 0)
     assert thresholds[0]["mv"] == pytest.approx(0.05, abs=0.003)
     assert thresholds[1]["mv"] == pytest.approx(-0.02, abs=0.003)
 
@@ -117,15 +128,18 @@ def test_chain_edges_both_orders_of_thresholds():
 def test_chain_edges_without_done_fails():
     rows = [(a, b, c, d, e, 0.0) for a, b, c, d, e, _ in timeline_rows()]
     with pytest.raises(quiet.BenchError):
-        quiet.chain_edges(rows, VDD)
+        quiet.chain_edges(rows, VDD, 0)
 
 
 def test_chain_edges_short_or_garbled_fails():
     rows = timeline_rows()
     with pytest.raises(quiet.BenchError):
-        quiet.chain_edges(rows[: len(rows) // 2], VDD)
+        quiet.chain_edges(rows[: len(rows) // 2], VDD, 0)
     with pytest.raises(quiet.BenchError):
-        quiet.chain_edges([r[:5] for r in rows], VDD)
+        quiet.chain_edges([r[:5] for r in rows], VDD, 0)
+    # the OOK window's run is shorter than the THR = 0 window's
+    with pytest.raises(quiet.BenchError):
+        quiet.chain_edges(timeline_rows(window=2), VDD, 0)
 
 
 def test_model_edges_known_answer():
