@@ -100,7 +100,7 @@ THR change to be seen. With no carrier and THR = 0 OUT toggles on the chain's ow
 setting it stays quiet.
 
 A strong burst (a transmitter nearby) rails the stage. Weak-inversion pseudo-resistors across each Cf
-give the feedback's DC path about 1e10 Ohm near zero bias (tau 0.75 to 2.15 ms over corners and
+give the feedback's DC path about 1e10 Ohm near zero bias (tau 0.92 to 2.23 ms over corners and
 samples) and conduct exponentially for large errors, so after a +-200 mV burst the 2 mV pattern
 slices again within a few ms. The same tau is a high-pass near 100 Hz: an OOK packet's baseline moves
 toward its mean, by a small part of the on-level over the specification's 16 chips.
