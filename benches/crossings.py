@@ -151,10 +151,15 @@ def document(runs, envelope):
         f"each sample. The architecture holds the difference to {ENVELOPE_SHIFT_MV:g} mV.",
         "",
     ]
-    if far:
-        lines.append(f"{len(far)} of {len(envelope)} samples move by more than {ENVELOPE_SHIFT_MV:g} mV: "
-                     + ", ".join(map(str, far)) + ".")
-    else:
+    unmeasured = [n for n, _, _, s in envelope if s is None]
+    moved = [n for n in far if n not in unmeasured]
+    if unmeasured:
+        lines.append(f"{len(unmeasured)} of {len(envelope)} samples give no residual (a run found no edge of OUT "
+                     "on its ramps, or failed): " + ", ".join(map(str, unmeasured)) + ".")
+    if moved:
+        lines.append(f"{len(moved)} of {len(envelope)} samples move by more than {ENVELOPE_SHIFT_MV:g} mV: "
+                     + ", ".join(map(str, moved)) + ".")
+    if not far:
         worst = max(abs(s) for _, _, _, s in envelope)
         lines.append(f"Every sample moves by at most {worst:.3f} mV.")
     lines += ["", "| Sample | residual_mv without | residual_mv with | shift_mv |", "|---|---|---|---|"]

@@ -74,6 +74,17 @@ def test_envelope_shift_known_answer_and_sign(tmp_path):
     assert "2 of 10 samples move by more than 0.1 mV: 2, 5." in doc
 
 
+def test_envelope_sample_without_residual_is_listed(tmp_path):
+    root = make_envelope(tmp_path, [0.0] * 10)
+    (root / "spec" / "cal_envelope" / "tt_sample_3" / "run.log").write_text(cal_log(""))
+    envelope = crossings.collect_envelope(root)
+    assert envelope[2][2] is None and envelope[2][3] is None
+    doc, failing = crossings.document([], envelope)
+    assert failing
+    assert "1 of 10 samples give no residual" in doc and ": 3." in doc
+    assert "move by more than" not in doc
+
+
 def test_cal_information_is_read(tmp_path):
     runs = crossings.collect(make_runs(tmp_path / "runs", bench="cal"))
     assert runs[0][3]["residual_mv"] == pytest.approx(-0.01)

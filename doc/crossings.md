@@ -20,31 +20,31 @@ Every row of the 55 runs is met.
 
 | Bench | Corner | Row | Value | Limit | Status |
 |---|---|---|---|---|---|
-| ac | ss_1v62_70c | Upper -3 dB frequency, from the detector's source through its output impedance | 106.73 kHz | at least 100 | met on the schematic |
-| ac | ff_1v62_70c | Upper -3 dB frequency, from the detector's source through its output impedance | 132.65 kHz | at least 100 | met on the schematic |
-| ac | ff_1v98_0c | Upper -3 dB frequency, from the detector's source through its output impedance | 134.55 kHz | at least 100 | met on the schematic |
-| ac | tt_rc_high | Upper -3 dB frequency, from the detector's source through its output impedance | 108.06 kHz | at least 100 | met on the schematic |
-| ac | tt_rc_low | Upper -3 dB frequency, from the detector's source through its output impedance | 133.74 kHz | at least 100 | met on the schematic |
-| cal | ss_1v62_70c | Residual offset after calibration, referred to the input | -0.037366 mV | at least -0.3, at most 0.3 | met on the schematic |
+| ac | ss_1v62_70c | Upper -3 dB frequency, from the detector's source through its output impedance | 108.02 kHz | at least 100 | met on the schematic |
+| ac | ff_1v62_70c | Upper -3 dB frequency, from the detector's source through its output impedance | 135.83 kHz | at least 100 | met on the schematic |
+| ac | ff_1v98_0c | Upper -3 dB frequency, from the detector's source through its output impedance | 137.14 kHz | at least 100 | met on the schematic |
+| ac | tt_rc_high | Upper -3 dB frequency, from the detector's source through its output impedance | 109.34 kHz | at least 100 | met on the schematic |
+| ac | tt_rc_low | Upper -3 dB frequency, from the detector's source through its output impedance | 136.03 kHz | at least 100 | met on the schematic |
+| cal | ss_1v62_70c | Residual offset after calibration, referred to the input | -0.064724 mV | at least -0.3, at most 0.3 | met on the schematic |
 | cal | ss_1v62_70c | Calibration completes after enable, from a supply ramp, with the logic | 119.5 us | at most 150 | met on the schematic |
-| cal | ss_1v62_70c | information | residual_mv -0.037, code 31, time_us 119.504 | | |
-| cal | ff_1v62_70c | Residual offset after calibration, referred to the input | -0.02578 mV | at least -0.3, at most 0.3 | met on the schematic |
+| cal | ss_1v62_70c | information | residual_mv -0.065, code 31, time_us 119.504 | | |
+| cal | ff_1v62_70c | Residual offset after calibration, referred to the input | -0.059292 mV | at least -0.3, at most 0.3 | met on the schematic |
 | cal | ff_1v62_70c | Calibration completes after enable, from a supply ramp, with the logic | 119.5 us | at most 150 | met on the schematic |
-| cal | ff_1v62_70c | information | residual_mv -0.026, code 31, time_us 119.504 | | |
-| cal | ff_1v98_0c | Residual offset after calibration, referred to the input | -0.024728 mV | at least -0.3, at most 0.3 | met on the schematic |
+| cal | ff_1v62_70c | information | residual_mv -0.059, code 31, time_us 119.504 | | |
+| cal | ff_1v98_0c | Residual offset after calibration, referred to the input | -0.053772 mV | at least -0.3, at most 0.3 | met on the schematic |
 | cal | ff_1v98_0c | Calibration completes after enable, from a supply ramp, with the logic | 119.5 us | at most 150 | met on the schematic |
-| cal | ff_1v98_0c | information | residual_mv -0.025, code 31, time_us 119.504 | | |
-| cal | tt_rc_high | Residual offset after calibration, referred to the input | -0.033278 mV | at least -0.3, at most 0.3 | met on the schematic |
+| cal | ff_1v98_0c | information | residual_mv -0.054, code 31, time_us 119.504 | | |
+| cal | tt_rc_high | Residual offset after calibration, referred to the input | -0.057798 mV | at least -0.3, at most 0.3 | met on the schematic |
 | cal | tt_rc_high | Calibration completes after enable, from a supply ramp, with the logic | 119.5 us | at most 150 | met on the schematic |
-| cal | tt_rc_high | information | residual_mv -0.033, code 31, time_us 119.504 | | |
-| cal | tt_rc_low | Residual offset after calibration, referred to the input | -0.028932 mV | at least -0.3, at most 0.3 | met on the schematic |
+| cal | tt_rc_high | information | residual_mv -0.058, code 31, time_us 119.504 | | |
+| cal | tt_rc_low | Residual offset after calibration, referred to the input | -0.060352 mV | at least -0.3, at most 0.3 | met on the schematic |
 | cal | tt_rc_low | Calibration completes after enable, from a supply ramp, with the logic | 119.5 us | at most 150 | met on the schematic |
-| cal | tt_rc_low | information | residual_mv -0.029, code 31, time_us 119.504 | | |
-| cm_loop | ss_1v62_70c | Common-mode feedback loop phase margin | 71.147 deg | at least 55 | met on the schematic |
-| cm_loop | ff_1v62_70c | Common-mode feedback loop phase margin | 66.05 deg | at least 55 | met on the schematic |
-| cm_loop | ff_1v98_0c | Common-mode feedback loop phase margin | 66.746 deg | at least 55 | met on the schematic |
-| cm_loop | tt_rc_high | Common-mode feedback loop phase margin | 72.399 deg | at least 55 | met on the schematic |
-| cm_loop | tt_rc_low | Common-mode feedback loop phase margin | 65.577 deg | at least 55 | met on the schematic |
+| cal | tt_rc_low | information | residual_mv -0.060, code 31, time_us 119.504 | | |
+| cm_loop | ss_1v62_70c | Common-mode feedback loop phase margin | 87.8 deg | at least 55 | met on the schematic |
+| cm_loop | ff_1v62_70c | Common-mode feedback loop phase margin | 77.211 deg | at least 55 | met on the schematic |
+| cm_loop | ff_1v98_0c | Common-mode feedback loop phase margin | 76.216 deg | at least 55 | met on the schematic |
+| cm_loop | tt_rc_high | Common-mode feedback loop phase margin | 88.492 deg | at least 55 | met on the schematic |
+| cm_loop | tt_rc_low | Common-mode feedback loop phase margin | 74.094 deg | at least 55 | met on the schematic |
 | cmp_cm_loop | ss_1v62_70c | Phase margin of the comparator's first-stage common-mode loop | 77.986 deg | at least 55 | met |
 | cmp_cm_loop | ff_1v62_70c | Phase margin of the comparator's first-stage common-mode loop | 78.736 deg | at least 55 | met |
 | cmp_cm_loop | ff_1v98_0c | Phase margin of the comparator's first-stage common-mode loop | 79.222 deg | at least 55 | met |
@@ -55,41 +55,51 @@ Every row of the 55 runs is met.
 | cmp_switch | ff_1v98_0c | Comparator hysteresis at its input, OUT rail to rail both ways, ten samples at each corner | 0.043905 mV | at most 10 | met |
 | cmp_switch | tt_rc_high | Comparator hysteresis at its input, OUT rail to rail both ways, ten samples at each corner | 0.045787 mV | at most 10 | met |
 | cmp_switch | tt_rc_low | Comparator hysteresis at its input, OUT rail to rail both ways, ten samples at each corner | 0.044994 mV | at most 10 | met |
-| noise | ss_1v62_70c | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | 22.822 uV | at most 150 | met on the schematic |
-| noise | ff_1v62_70c | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | 23.016 uV | at most 150 | met on the schematic |
-| noise | ff_1v98_0c | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | 19.134 uV | at most 150 | met on the schematic |
-| noise | tt_rc_high | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | 20.258 uV | at most 150 | met on the schematic |
-| noise | tt_rc_low | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | 20.646 uV | at most 150 | met on the schematic |
-| ota_loop | ss_1v62_70c | OTA phase margin, the worse of the reset and amplify phases | 75.27 deg | at least 55 | met on the schematic |
-| ota_loop | ff_1v62_70c | OTA phase margin, the worse of the reset and amplify phases | 72.745 deg | at least 55 | met on the schematic |
-| ota_loop | ff_1v98_0c | OTA phase margin, the worse of the reset and amplify phases | 71.948 deg | at least 55 | met on the schematic |
-| ota_loop | tt_rc_high | OTA phase margin, the worse of the reset and amplify phases | 75.334 deg | at least 55 | met on the schematic |
-| ota_loop | tt_rc_low | OTA phase margin, the worse of the reset and amplify phases | 71.464 deg | at least 55 | met on the schematic |
+| noise | ss_1v62_70c | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | 20.612 uV | at most 150 | met on the schematic |
+| noise | ff_1v62_70c | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | 20.749 uV | at most 150 | met on the schematic |
+| noise | ff_1v98_0c | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | 16.953 uV | at most 150 | met on the schematic |
+| noise | tt_rc_high | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | 18.122 uV | at most 150 | met on the schematic |
+| noise | tt_rc_low | Integrated input-referred noise, 100 Hz to 100 kHz (.noise) | 18.52 uV | at most 150 | met on the schematic |
+| ota_loop | ss_1v62_70c | OTA phase margin, the worse of the reset and amplify phases | 73.811 deg | at least 55 | met on the schematic |
+| ota_loop | ff_1v62_70c | OTA phase margin, the worse of the reset and amplify phases | 73.79 deg | at least 55 | met on the schematic |
+| ota_loop | ff_1v98_0c | OTA phase margin, the worse of the reset and amplify phases | 70.089 deg | at least 55 | met on the schematic |
+| ota_loop | tt_rc_high | OTA phase margin, the worse of the reset and amplify phases | 73.738 deg | at least 55 | met on the schematic |
+| ota_loop | tt_rc_low | OTA phase margin, the worse of the reset and amplify phases | 69.676 deg | at least 55 | met on the schematic |
 | pattern | ss_1v62_70c | Pattern at a 2 mV step sliced without error at typical: chips right of 16 | 16 chips | at least 16 | met on the schematic |
 | pattern | ss_1v62_70c | Pattern at a 2 mV step sliced without error after calibration: chips right of 16 | 16 chips | at least 16 | met on the schematic |
+| pattern | ss_1v62_70c | OOK envelope of 0 and 2 mV with THR = 14 set in RUN: chips right of 16 | 16 chips | at least 16 | met on the schematic |
+| pattern | ss_1v62_70c | OOK packet's baseline shift at its end, referred to the input: at most a quarter of the 2 mV on level | -0.11 mV | at least -0.5, at most 0.5 | met on the schematic |
 | pattern | ff_1v62_70c | Pattern at a 2 mV step sliced without error at typical: chips right of 16 | 16 chips | at least 16 | met on the schematic |
 | pattern | ff_1v62_70c | Pattern at a 2 mV step sliced without error after calibration: chips right of 16 | 16 chips | at least 16 | met on the schematic |
+| pattern | ff_1v62_70c | OOK envelope of 0 and 2 mV with THR = 14 set in RUN: chips right of 16 | 16 chips | at least 16 | met on the schematic |
+| pattern | ff_1v62_70c | OOK packet's baseline shift at its end, referred to the input: at most a quarter of the 2 mV on level | -0.2379 mV | at least -0.5, at most 0.5 | met on the schematic |
 | pattern | ff_1v98_0c | Pattern at a 2 mV step sliced without error at typical: chips right of 16 | 16 chips | at least 16 | met on the schematic |
 | pattern | ff_1v98_0c | Pattern at a 2 mV step sliced without error after calibration: chips right of 16 | 16 chips | at least 16 | met on the schematic |
+| pattern | ff_1v98_0c | OOK envelope of 0 and 2 mV with THR = 14 set in RUN: chips right of 16 | 16 chips | at least 16 | met on the schematic |
+| pattern | ff_1v98_0c | OOK packet's baseline shift at its end, referred to the input: at most a quarter of the 2 mV on level | -0.119 mV | at least -0.5, at most 0.5 | met on the schematic |
 | pattern | tt_rc_high | Pattern at a 2 mV step sliced without error at typical: chips right of 16 | 16 chips | at least 16 | met on the schematic |
 | pattern | tt_rc_high | Pattern at a 2 mV step sliced without error after calibration: chips right of 16 | 16 chips | at least 16 | met on the schematic |
+| pattern | tt_rc_high | OOK envelope of 0 and 2 mV with THR = 14 set in RUN: chips right of 16 | 16 chips | at least 16 | met on the schematic |
+| pattern | tt_rc_high | OOK packet's baseline shift at its end, referred to the input: at most a quarter of the 2 mV on level | -0.0809 mV | at least -0.5, at most 0.5 | met on the schematic |
 | pattern | tt_rc_low | Pattern at a 2 mV step sliced without error at typical: chips right of 16 | 16 chips | at least 16 | met on the schematic |
 | pattern | tt_rc_low | Pattern at a 2 mV step sliced without error after calibration: chips right of 16 | 16 chips | at least 16 | met on the schematic |
+| pattern | tt_rc_low | OOK envelope of 0 and 2 mV with THR = 14 set in RUN: chips right of 16 | 16 chips | at least 16 | met on the schematic |
+| pattern | tt_rc_low | OOK packet's baseline shift at its end, referred to the input: at most a quarter of the 2 mV on level | -0.1163 mV | at least -0.5, at most 0.5 | met on the schematic |
 | replica_loop | ss_1v62_70c | Replica-bias loop phase margin | 72.486 deg | at least 55 | met on the schematic |
 | replica_loop | ff_1v62_70c | Replica-bias loop phase margin | 72.027 deg | at least 55 | met on the schematic |
 | replica_loop | ff_1v98_0c | Replica-bias loop phase margin | 73.922 deg | at least 55 | met on the schematic |
 | replica_loop | tt_rc_high | Replica-bias loop phase margin | 73.988 deg | at least 55 | met on the schematic |
 | replica_loop | tt_rc_low | Replica-bias loop phase margin | 72.833 deg | at least 55 | met on the schematic |
-| startup | ss_1v62_70c | Self-biased loops settled after the supply ramp | 23.668 us | at most 40 | met on the schematic |
-| startup | ff_1v62_70c | Self-biased loops settled after the supply ramp | 22.428 us | at most 40 | met on the schematic |
-| startup | ff_1v98_0c | Self-biased loops settled after the supply ramp | 21.798 us | at most 40 | met on the schematic |
-| startup | tt_rc_high | Self-biased loops settled after the supply ramp | 25.736 us | at most 40 | met on the schematic |
-| startup | tt_rc_low | Self-biased loops settled after the supply ramp | 19.022 us | at most 40 | met on the schematic |
-| trim | ss_1v62_70c | Trim step referred to the input | 0.077233 mV | at most 0.1 | met on the schematic |
-| trim | ff_1v62_70c | Trim step referred to the input | 0.070221 mV | at most 0.1 | met on the schematic |
-| trim | ff_1v98_0c | Trim step referred to the input | 0.064549 mV | at most 0.1 | met on the schematic |
-| trim | tt_rc_high | Trim step referred to the input | 0.0749 mV | at most 0.1 | met on the schematic |
-| trim | tt_rc_low | Trim step referred to the input | 0.065484 mV | at most 0.1 | met on the schematic |
+| startup | ss_1v62_70c | Self-biased loops settled after the supply ramp | 17.721 us | at most 40 | met on the schematic |
+| startup | ff_1v62_70c | Self-biased loops settled after the supply ramp | 20.203 us | at most 40 | met on the schematic |
+| startup | ff_1v98_0c | Self-biased loops settled after the supply ramp | 14.841 us | at most 40 | met on the schematic |
+| startup | tt_rc_high | Self-biased loops settled after the supply ramp | 16.64 us | at most 40 | met on the schematic |
+| startup | tt_rc_low | Self-biased loops settled after the supply ramp | 9.2179 us | at most 40 | met on the schematic |
+| trim | ss_1v62_70c | Trim step referred to the input | 0.079411 mV | at most 0.1 | met on the schematic |
+| trim | ff_1v62_70c | Trim step referred to the input | 0.073714 mV | at most 0.1 | met on the schematic |
+| trim | ff_1v98_0c | Trim step referred to the input | 0.066265 mV | at most 0.1 | met on the schematic |
+| trim | tt_rc_high | Trim step referred to the input | 0.0766 mV | at most 0.1 | met on the schematic |
+| trim | tt_rc_low | Trim step referred to the input | 0.067449 mV | at most 0.1 | met on the schematic |
 
 ## Envelope present during calibration, ten samples (design review R10)
 
@@ -97,17 +107,17 @@ Every row of the 55 runs is met.
 residual with a +-20 mV envelope through the calibration against the residual without it, in
 each sample. The architecture holds the difference to 0.1 mV.
 
-Every sample moves by at most 0.005 mV.
+10 of 10 samples give no residual (a run found no edge of OUT on its ramps, or failed): 1, 2, 3, 4, 5, 6, 7, 8, 9, 10.
 
 | Sample | residual_mv without | residual_mv with | shift_mv |
 |---|---|---|---|
-| 1 | -0.023 | -0.027 | -0.004 |
-| 2 | -0.027 | -0.032 | -0.005 |
-| 3 | -0.042 | -0.046 | -0.004 |
-| 4 | -0.044 | -0.049 | -0.005 |
-| 5 | -0.013 | -0.017 | -0.004 |
-| 6 | 0.004 | -0.000 | -0.004 |
-| 7 | -0.022 | -0.026 | -0.005 |
-| 8 | -0.051 | -0.055 | -0.004 |
-| 9 | -0.032 | -0.036 | -0.004 |
-| 10 | -0.018 | -0.022 | -0.004 |
+| 1 | -0.058 | no value | no value |
+| 2 | -0.039 | no value | no value |
+| 3 | -0.036 | no value | no value |
+| 4 | -0.048 | no value | no value |
+| 5 | -0.074 | no value | no value |
+| 6 | -0.061 | no value | no value |
+| 7 | -0.019 | no value | no value |
+| 8 | -0.057 | no value | no value |
+| 9 | -0.075 | no value | no value |
+| 10 | -0.088 | no value | no value |
