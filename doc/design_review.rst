@@ -89,8 +89,9 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
        during calibration moves the residual by 0.3 mV or more.
      - high
      - Series transmission gates open and INP, INN and both outer plates joined at one node.
-     - cal_envelope against cal, ten samples at tt: at most 0.005 mV (make crossings,
-       doc/crossings.md).
+     - cal_envelope against cal, ten samples at tt (make crossings, doc/crossings.md): unmet, no
+       sample gives a residual; the pseudo-resistors' calibration boost stores part of the envelope
+       (signoff/pending, envelope_cal).
    * - R11
      - After calibration the comparator rests at its trip: later stages draw 3 to 5 uA of crowbar
        current, and OUT toggles about 1e5 times a second on noise.
@@ -189,7 +190,7 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
        default gmin relaxes the stored state by itself.
      - medium
      - The drift bench holds 1 s with gmin 1e-15; a run that does not converge fails.
-     - make drift: every run converged; drift at 1 s at most 0.0131 mV in the ten samples
+     - make drift: every run converged; drift at 1 s at most 0.0056 mV in the ten samples
        (doc/drift.md).
    * - R23
      - Removing the wire estimates when the cells are drawn leaves the nets between drawn cells with

@@ -76,13 +76,18 @@ load.
 Outside CI, with their tables committed: `make mismatch-corners` (cal and pattern with the ten
 samples at the fast and slow corners, doc/mismatch-corners.md), `make crossings` (each block's
 shortest bench at five crossings of the specification's ranges, and the envelope case of design
-review R10 with ten samples, doc/crossings.md) and `make drift` (the calibrated state held 1 s with
-gmin 1e-15, design review R7, doc/drift.md). On the extracted core all 40 samples of
-mismatch-corners calibrate (residual -0.075 to +0.002 mV) and slice 16 of 16 chips; every row of the
-55 crossing runs is met; a +-20 mV envelope through the calibration moves the residual by at most
-0.005 mV in the ten samples; the drift over the 1 s hold is at most 0.013 mV. `make cal-shift`
-(doc/cal_shift.md) measures the residual after calibration when VDD moves to 1.62 and 1.98 V and at
-0 and 70 C with the code held: in the ten samples it stays within -0.188 to +0.100 mV.
+review R10 with ten samples, doc/crossings.md), `make drift` (the calibrated state held 1 s with
+gmin 1e-15, design review R7, doc/drift.md) and `make relaxed` (the calibrated state against the
+state that RUN relaxes to, thirty samples at ss_1v62_0c and tt, design review R39, doc/relaxed.md).
+On the extracted core all 40 samples of mismatch-corners calibrate (residual -0.106 to -0.006 mV)
+and slice 16 of 16 chips; every row of the 55 crossing runs is met; all 60 relaxed samples hold
+their residual within 0.074 mV of zero once RUN has relaxed; the drift over the 1 s hold is at most
+0.006 mV. The envelope case fails: with a +-20 mV envelope through the calibration no sample gives
+a residual on the ramps just after it, since the stage stores part of the envelope while the
+pseudo-resistors' calibration boost relaxes, about 6.5 mV input-referred, decaying with about 1.5 ms
+(signoff/pending, envelope_cal). `make cal-shift` (doc/cal_shift.md) measures the residual after
+calibration when VDD moves to 1.62 and 1.98 V and at 0 and 70 C with the code held: in the ten
+samples it stays within -0.154 to -0.026 mV.
 
 ## Using the IP
 

@@ -98,7 +98,10 @@ The input short (design review R10) opens series transmission gates and joins IN
 outer plates at one node, CMX. The envelope's current then flows through the detector's
 resistances while the outer plates sit at the detector's own common mode, so a +-20 mV envelope
 does not move them and nothing steps at release. The series gates are 2.3 kOhm at ss, 0.8 % of the
-detector's 300 kOhm (doc/failures/gain-series-switch-ss.md).
+detector's 300 kOhm (doc/failures/gain-series-switch-ss.md). An envelope still present at release
+reaches the stage while the pseudo-resistors' calibration boost relaxes (about 0.1 ms), and part of
+it is stored: 6.5 mV input-referred after a +-20 mV envelope, decaying with about 1.5 ms (unmet,
+signoff/pending envelope_cal).
 
 ### Comparator and replica bias
 
