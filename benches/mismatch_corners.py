@@ -100,14 +100,16 @@ def first_error(text):
     return None
 
 
-def sample_folders(folder, bench, samples=SAMPLES):
-    """{n: path} of the bench's sample runs 1..samples in a signoff sim --out folder."""
+def sample_folders(folder, bench, samples=SAMPLES, corner=None):
+    """{n: path} of the bench's sample runs 1..samples in a signoff sim --out folder; with a
+    corner, only that corner's (a sign-off run holds the samples of several corners)."""
     base = os.path.join(folder, "spec", bench)
     if not os.path.isdir(base):
         raise CollectError(f"{base}: no such folder (did the {bench} run happen?)")
     found = {}
+    pattern = rf"^{re.escape(corner)}_sample_(\d+)$" if corner else r"_sample_(\d+)$"
     for entry in sorted(os.listdir(base)):
-        match = re.search(r"_sample_(\d+)$", entry)
+        match = re.search(pattern, entry)
         if not match:
             continue
         n = int(match.group(1))

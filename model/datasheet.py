@@ -64,15 +64,19 @@ def log_of(run):
 
 
 def figures(run, names):
-    """The named figures of one run's log; each must be there."""
-    path = log_of(run)
-    text = read_text(path)
+    """The named figures of one run's log and of its post script's post.log, if it has one; each
+    must be there."""
+    paths = [log_of(run)]
+    if os.path.isfile(os.path.join(run, "post.log")):
+        paths.append(os.path.join(run, "post.log"))
     out = {}
     for name in names:
-        value = figure(text, name, path)
-        if value is None:
-            raise DatasheetError(f"{path}: no {name}")
-        out[name] = value
+        values = [v for v in (figure(read_text(p), name, p) for p in paths) if v is not None]
+        if not values:
+            raise DatasheetError(f"{' and '.join(paths)}: no {name}")
+        if len(set(values)) > 1:
+            raise DatasheetError(f"{' and '.join(paths)}: {name} printed with {len(set(values))} values")
+        out[name] = values[0]
     return out
 
 
@@ -81,7 +85,9 @@ def corner_figures(folder, bench, names, corners=CORNERS):
 
 
 def sample_figures(folder, bench, names):
-    runs = sample_folders(folder, bench, SAMPLES)
+    """The ten samples at tt: the specification's mismatch rows (a sign-off run may hold other
+    corners' samples of the same bench)."""
+    runs = sample_folders(folder, bench, SAMPLES, corner="tt")
     return [figures(runs[n], names) for n in range(1, SAMPLES + 1)]
 
 
@@ -199,16 +205,15 @@ def own_rows():
             for name, spec in read_limits("slicer.toml").items()]
 
 
-OWN_DIGITS = {"mV": 3, "ms": 2, "": 2}
+OWN_DIGITS = {"mV": 3, "ms": 2, "chips": 0, "": 2}
 
 
 def cell(entries, digits):
     values = [e[0] for e in entries]
     if digits is None:
         return f"{max(values):.2g}"
-    if len(values) == 1:
-        return num(values[0], digits)
-    return f"{num(min(values), digits)} to {num(max(values), digits)}"
+    low, high = num(min(values), digits), num(max(values), digits)
+    return low if low == high else f"{low} to {high}"
 
 
 def results_table(values, limits, signoff=None, rows=ROWS):

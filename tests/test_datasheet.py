@@ -28,6 +28,7 @@ def test_cell_range_in_both_orders():
     a = datasheet.cell([(0.004, "mV", "x"), (-0.051, "mV", "x")], 3)
     b = datasheet.cell([(-0.051, "mV", "x"), (0.004, "mV", "x")], 3)
     assert a == b == "-0.051 to 0.004"
+    assert datasheet.cell([(16.0, "chips", "x"), (16.0, "chips", "x")], 0) == "16"
 
 
 def test_garbled_and_missing_values_fail():
@@ -56,3 +57,14 @@ def test_corner_range_over_samples_in_both_orders(tmp_path):
         datasheet.corner_range(str(tmp_path), "tau", "tau_ms", "ff_1v98_70c")
     with pytest.raises(datasheet.CollectError):
         datasheet.corner_range(str(tmp_path), "tau", "f_hp_hz", "tt")
+
+
+def test_figures_read_the_post_log_too(tmp_path):
+    (tmp_path / "run.log").write_text("code = 31\n")
+    (tmp_path / "post.log").write_text("ook_chips_right = 16\nook_shift_mv = -0.12\n")
+    assert datasheet.figures(str(tmp_path), ["code", "ook_shift_mv"]) == {"code": 31.0, "ook_shift_mv": -0.12}
+    (tmp_path / "post.log").write_text("code = 30\n")
+    with pytest.raises(datasheet.DatasheetError, match="2 values"):
+        datasheet.figures(str(tmp_path), ["code"])
+    with pytest.raises(datasheet.DatasheetError, match="no ook_shift_mv"):
+        datasheet.figures(str(tmp_path), ["ook_shift_mv"])

@@ -196,3 +196,16 @@ def test_missing_folder_and_bad_arguments(tmp_path):
     assert result.returncode == 2 and not out.exists()
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "t.md"), "ff"], capture_output=True, text=True)
     assert result.returncode == 2
+
+
+def test_sample_folders_pick_one_corner(tmp_path):
+    make_case(tmp_path, {n: (-0.01, 30, 16) for n in range(1, 11)}, corner="tt")
+    make_case(tmp_path, {n: (-0.02, 31, 16) for n in range(1, 11)}, corner="ss_1v62_0c")
+    with pytest.raises(mc.CollectError, match="two runs of sample 1"):
+        mc.sample_folders(str(tmp_path), "cal")
+    for corner in ("tt", "ss_1v62_0c"):
+        runs = mc.sample_folders(str(tmp_path), "cal", corner=corner)
+        assert sorted(runs) == list(range(1, 11))
+        assert all(os.path.basename(path) == f"{corner}_sample_{n}" for n, path in runs.items())
+    with pytest.raises(mc.CollectError, match="no run of sample"):
+        mc.sample_folders(str(tmp_path), "cal", corner="ff_1v98_70c")

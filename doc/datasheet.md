@@ -17,11 +17,13 @@ draws current. It works from 1.62 to 1.98 V over 0 to 70 C within 12 uA, and nee
 | INP, INN | input | detector's common mode | chain input, from the envelope detector |
 | VREF | input | VDD/2 | comparator threshold and CMFB target (gates only) |
 | IBIAS | input | 200 nA into the pin | reference current |
-| CLK | input | 1 MHz | calibration clock, gated off inside the IP after DONE |
+| CLK | input | 1 MHz | calibration clock, gated off inside the IP after DONE; also samples THR, so it must run for a THR change to be seen |
 | RST_N | input | logic | power-on reset, asserted at once, released through a 2-flop synchroniser |
 | EN | input | logic | low holds the chain in START with DONE low and the clock stopped; rising starts a calibration |
 | OUT | output | logic | 1 when V(INP) - V(INN) is above the calibrated threshold |
 | DONE | output | logic | calibration finished, trim word held |
+| THR[3:0] | input | logic | decision level in trim steps above the calibrated zero (0: the specification's slicer); sampled on CLK |
+| THR_SAT | output | logic | the calibrated code plus THR is held at code 63 |
 | TRIM_OVR, TRIM_IN[5:0] | input | logic | test mode: the trim word from the pins |
 
 ## Operating conditions
@@ -39,7 +41,8 @@ draws current. It works from 1.62 to 1.98 V over 0 to 70 C within 12 uA, and nee
 EN must rise only after VDD is within 1.62 to 1.98 V and settled. The search stores the offset at the
 supply it runs at, so a calibration during a slow supply ramp (EN tied to VDD through an RC) leaves a
 residual that moves once VDD settles (design review R17). The IP decides the sign of its differential
-input against the calibrated zero; removing the envelope's mean belongs to the stage ahead.
+input against the calibrated zero plus THR steps; for an OOK envelope THR sets the level between the
+off and on levels.
 
 ## Results
 
@@ -47,24 +50,40 @@ Every figure comes from `signoff run signoff/slicer.toml` (make signoff, as .ci/
 
 | Figure | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
-| Residual offset after calibration, input-referred | -0.3 to 0.3 mV | -0.031 | -0.033 | -0.026 | extracted core |
-| the same, ten mismatch samples at tt | -0.3 to 0.3 mV | -0.051 to 0.004 |  |  | extracted core |
+| Residual offset after calibration, input-referred | -0.3 to 0.3 mV | -0.059 | -0.057 | -0.062 | extracted core |
+| the same, ten mismatch samples at tt | -0.3 to 0.3 mV | -0.088 to -0.019 |  |  | extracted core |
 | Pattern at a 2 mV step after calibration (chips right of 16) | >= 16 chips | 16 | 16 | 16 | extracted core |
-| Upper -3 dB frequency from the detector's source (300 kOhm) | >= 100 kHz | 120.0 | 108.2 | 132.8 | extracted core |
-| Integrated input-referred noise, 100 Hz to 100 kHz | <= 150 uV | 20.4 | 19.0 | 23.2 | extracted core |
-| Supply current, clock stopped | <= 12 uA | 6.29 |  |  | extracted core |
+| Upper -3 dB frequency from the detector's source (300 kOhm) | >= 100 kHz | 121.7 | 109.1 | 136.9 | extracted core |
+| Integrated input-referred noise, 100 Hz to 100 kHz | <= 150 uV | 18.3 | 17.1 | 20.7 | extracted core |
+| Supply current, clock stopped | <= 12 uA | 6.72 |  |  | extracted core |
 | Calibration from EN | <= 150 us | 119.5 | 119.5 | 119.5 | extracted core |
-| Phase margin, OTA | >= 55 deg | 73.3 | 75.7 | 72.6 | extracted core |
-| Phase margin, OTA common-mode loop | >= 55 deg | 69.2 | 72.3 | 66.0 | extracted core |
+| Phase margin, OTA | >= 55 deg | 71.6 | 74.1 | 73.5 | extracted core |
+| Phase margin, OTA common-mode loop | >= 55 deg | 83.9 | 89.1 | 77.9 | extracted core |
 | Phase margin, replica-bias loop | >= 55 deg | 73.5 | 74.0 | 72.2 | extracted core |
-| Self-biased loops settled after the supply ramp | <= 40 us | 22.3 | 18.0 | 25.6 | extracted core |
-| Trim step, largest of 63, input-referred | <= 0.1 mV | 0.070 | 0.070 | 0.071 | extracted core |
-| Trim range beyond the untrimmed offset, ten samples | >= 0 mV | 1.38 to 2.02 |  |  | extracted core |
-| Model against transistors, worst of three thresholds | <= 0.1 mV | 0.027 | 0.033 | 0.017 | model against extracted core |
-| Bit error rate at a 1 mV step (model) | <= 0.001 | 1.2e-17 |  |  | model |
+| Self-biased loops settled after the supply ramp | <= 40 us | 12.6 | 15.9 | 17.5 | extracted core |
+| Trim step, largest of 63, input-referred | <= 0.1 mV | 0.072 | 0.072 | 0.075 | extracted core |
+| Trim range beyond the untrimmed offset, ten samples | >= 0 mV | 1.43 to 2.18 |  |  | extracted core |
+| Model against transistors, worst of three thresholds | <= 0.1 mV | 0.030 | 0.035 | 0.032 | model against extracted core |
+| Bit error rate at a 1 mV step (model) | <= 0.001 | 9e-20 |  |  | model |
 | Logic: cocotb and Icarus failures | <= 0 | 0 |  |  | RTL |
-| Logic: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.155 |  |  | stock flow |
+| Logic: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.157 |  |  | stock flow |
 | Logic: routing and DRC violations | <= 0 | 0 |  |  | stock flow |
+
+The project's own rows for the slicer in the field (unlocked, from the same run):
+
+| Figure | Limit | tt | ss | ff | Netlist |
+|---|---|---|---|---|---|
+| OOK envelope of 0 and 2 mV with THR = 14 set in RUN: chips right of 16 | >= 16 chips | 16 | 16 | 16 | extracted core |
+| OOK envelope of 0 and 2 mV with THR = 14 set in RUN, ten fixed-seed mismatch runs at typical | >= 16 chips | 16 |  |  | extracted core |
+| OOK packet's baseline shift at its end, referred to the input: at most a quarter of the 2 mV on level | -0.5 to 0.5 mV | -0.098 | -0.056 | -0.280 | extracted core |
+| No carrier at the OOK setting (THR = 14): OUT's edges in 1 ms of the chain's injected noise | <= 0 | 0.00 | 0.00 | 0.00 | extracted core |
+| No carrier at THR = 0: OUT's edges in 2 ms on transistors over the model's count | 0.5 to 2.0 | 3.93 | 6.83 | 1.30 | extracted core |
+| No carrier at THR = 1: OUT's edges in 2 ms on transistors over the model's count | 0.5 to 2.0 | 0.45 | 0.57 | 0.29 | extracted core |
+| Common-mode step of +-50 mV in RUN: smallest margin of a +-1 mV input from the threshold | >= 0.5 mV | 0.817 to 0.908 | 0.883 to 0.951 | 0.744 to 0.853 | extracted core |
+| OTA output common mode at the end of START less its value in RUN | -10.0 to 10.0 mV | -0.022 to -0.015 | -0.010 to -0.006 | -0.040 to -0.002 | extracted core |
+| Residual offset at the RUN operating point with the calibrated code held, referred to the input | -0.3 to 0.3 mV | -0.034 | -0.036 | -0.033 | extracted core |
+| Recovery time constant of the gain stage, ten mismatch samples at each corner | 0.5 to 4.4 ms | 1.26 to 1.73 | 1.59 to 2.23 | 0.92 to 1.15 | extracted core |
+| After a +-200 mV burst, the 2 mV pattern sliced 16 of 16 again from the burst's end | <= 20 ms | 3.72 | 3.98 | 2.24 | extracted core |
 
 ## Offset
 
@@ -72,10 +91,10 @@ The untrimmed offset is what the calibration must cancel, and the residual is wh
 
 | Offset | Ten samples at tt | Bench |
 |---|---|---|
-| Untrimmed | -0.625 to 0.593 mV (mean 0.136, sigma 0.405) | trim (untrimmed_mv) |
-| Residual after calibration | -0.051 to 0.004 mV (mean -0.027, sigma 0.016) | cal (residual_mv) |
-| Trim range | -2.14 to +2.14 mV about the DAC's zero (tt) | trim |
-| Calibrated code | 26 to 39 (31 at each corner) | cal |
+| Untrimmed | -0.664 to 0.613 mV (mean 0.120, sigma 0.431) | trim (untrimmed_mv) |
+| Residual after calibration | -0.088 to -0.019 mV (mean -0.056, sigma 0.021) | cal (residual_mv) |
+| Trim range | -2.20 to +2.19 mV about the DAC's zero (tt) | trim |
+| Calibrated code | 24 to 40 (31 at each corner) | cal |
 
 The search keeps the largest code whose threshold lies below zero input, so the residual lies within one trim step below zero. The comparator's hysteresis at the calibrated code is about 2 uV referred to the input (model, tt).
 
@@ -85,17 +104,17 @@ The calibration stores the offset at the supply and temperature where it runs. I
 
 | Figure | Ten samples at tt |
 |---|---|
-| Residual after the move (1.62 V, 1.98 V, 0 C, 70 C) | -0.188 to 0.100 mV |
-| Shift per 100 mV of supply | -0.0799 to 0.0464 mV |
-| Shift per 10 C | -0.0065 to 0.0085 mV |
-| Largest move from the calibrated residual | -0.144 mV |
+| Residual after the move (1.62 V, 1.98 V, 0 C, 70 C) | -0.154 to -0.026 mV |
+| Shift per 100 mV of supply | -0.0204 to 0.0158 mV |
+| Shift per 10 C | -0.0064 to 0.0107 mV |
+| Largest move from the calibrated residual | -0.061 mV |
 
-The model carries both shifts as r(V, T) = r0 + s_V (V - 1.8 V)/100 mV + s_T (T - 27 C)/10 C. With the shifts of the sample that moves most (s_V -0.0799 mV, s_T 0.0014 mV, r0 -0.044 mV) it gives at the corners of the range:
+The model carries both shifts as r(V, T) = r0 + s_V (V - 1.8 V)/100 mV + s_T (T - 27 C)/10 C. With the shifts of the sample that moves most (s_V -0.0204 mV, s_T -0.0054 mV, r0 -0.088 mV) it gives at the corners of the range:
 
 | Supply | 0 C | 70 C |
 |---|---|---|
-| 1.62 V | 0.096 mV | 0.106 mV |
-| 1.98 V | -0.191 mV | -0.182 mV |
+| 1.62 V | -0.037 mV | -0.075 mV |
+| 1.98 V | -0.110 mV | -0.148 mV |
 
 The search stores the offset at the supply it runs at, so EN must rise only after VDD has settled within 1.62 to 1.98 V (design review R17).
 
@@ -105,9 +124,9 @@ The model (model/, numpy and scipy) is fitted at each corner to its own block ru
 
 | Corner | Code (model, transistors) | At the calibrated code (mV) | Code 0 (mV) | Code 63 (mV) | Worst difference |
 |---|---|---|---|---|---|
-| tt | 31, 31 | -0.034 / -0.032 | -2.142 / -2.115 | 2.138 / 2.117 | 0.027 mV |
-| ss_1v62_0c | 31, 31 | -0.034 / -0.034 | -2.144 / -2.111 | 2.140 / 2.110 | 0.033 mV |
-| ff_1v98_70c | 31, 31 | -0.035 / -0.029 | -2.171 / -2.155 | 2.166 / 2.165 | 0.017 mV |
+| tt | 31, 31 | -0.034 / -0.033 | -2.151 / -2.121 | 2.147 / 2.122 | 0.030 mV |
+| ss_1v62_0c | 31, 31 | -0.034 / -0.033 | -2.150 / -2.115 | 2.146 / 2.114 | 0.035 mV |
+| ff_1v98_70c | 31, 31 | -0.035 / -0.029 | -2.203 / -2.171 | 2.198 / 2.182 | 0.032 mV |
 
 Each cell gives model / transistors.
 
@@ -117,30 +136,68 @@ The row is measured at 300 kOhm, the detector's output resistance. The other two
 
 | Source resistance | tt | ss | ff |
 |---|---|---|---|
-| 150 kOhm | 218.2 kHz | 195.8 kHz | 240.9 kHz |
-| 300 kOhm (row) | 120.0 kHz | 108.2 kHz | 132.8 kHz |
-| 600 kOhm | 63.1 kHz | 57.1 kHz | 69.9 kHz |
+| 150 kOhm | 222.1 kHz | 197.9 kHz | 247.7 kHz |
+| 300 kOhm (row) | 121.7 kHz | 109.1 kHz | 136.9 kHz |
+| 600 kOhm | 63.9 kHz | 57.4 kHz | 72.1 kHz |
 
-At 600 kOhm the detector's own pole sets the bandwidth below 100 kHz, whatever the stage does. The chain's gain from the source is 19.71, 19.75, 19.61 (tt, ss, ff).
+At 600 kOhm the detector's own pole sets the bandwidth below 100 kHz, whatever the stage does. The chain's gain from the source is 19.53, 19.64, 19.08 (tt, ss, ff).
 
 ## Noise and bit errors
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Input-referred noise, 100 Hz to 100 kHz | 20.4 uV | 19.0 uV | 23.2 uV | .noise in RUN |
-| The same with the detector's 300 kOhm noisy | 37.8 uV | 35.9 uV | 41.1 uV | .noise in RUN |
-| Bit error rate at a 1 mV step | 1.2e-17 | | | model |
-| OUT toggles on noise with no carrier | 3.8e+05 per second | | | model |
-| Residual after a noisy calibration, sigma | 0.043 mV | | | model |
-| the same, worst of the trials | -0.169 mV | | | model |
+| Input-referred noise, 100 Hz to 100 kHz | 18.3 uV | 17.1 uV | 20.7 uV | .noise in RUN |
+| The same with the detector's 300 kOhm noisy | 36.7 uV | 34.9 uV | 39.8 uV | .noise in RUN |
+| Bit error rate at a 1 mV step | 9e-20 | | | model |
+| OUT toggles on noise with no carrier | 4.9e+04 per second | | | model |
+| Residual after a noisy calibration, sigma | 0.041 mV | | | model |
+| the same, worst of the trials | -0.170 mV | | | model |
 
-The bit error rate takes the chain's noise (the .noise density shaped by the fitted poles), the residual offset and the hysteresis, and is averaged over the spread of noisy calibrations. The spread comes from 10,000 seeded searches on the model's comparator whose decisions carry the chain's noise; 0 % of them leave the residual beyond 0.3 mV. The toggle rate is Rice's level-crossing rate of that noise about the threshold and its hysteresis (1.9 uV referred to the input, against 42.4 uV rms of noise shaped by the chain's poles), capped at one edge per comparator delay (2.6 us); it is an upper bound, and it is what an integrator sees as false wake-ups before any pattern check.
+The bit error rate takes the chain's noise (the .noise density shaped by the fitted poles), the residual offset and the hysteresis, and is averaged over the spread of noisy calibrations. The spread comes from 10,000 seeded searches on the model's comparator whose decisions carry the chain's noise; 0 % of them leave the residual beyond 0.3 mV. The toggle rate is Rice's level-crossing rate of that noise about the threshold and its hysteresis (1.9 uV referred to the input, against 39.7 uV rms of noise shaped by the chain's poles), capped at one edge per comparator delay (2.6 us); it is an upper bound, and it is what an integrator sees as false wake-ups before any pattern check.
 
 ngspice's devices are silent in transient, so the noise of the clocked calibration is not simulated: the model takes the RUN state's noise from .noise for its decisions. With no carrier present OUT toggles on noise (see the curves below); the stage ahead must remove the envelope's mean, and a wake-up decision should not rest on a single toggle.
 
+## Threshold pins and an OOK envelope
+
+After the search the logic adds THR[3:0] trim codes to the calibrated code and holds the sum at code 63 (THR_SAT high). One THR step is one trim step, 0.069 mV, 0.068 mV, 0.074 mV at the input (tt, ss, ff; quiet bench, from the thresholds at THR = 0 and 1). THR is sampled on the free CLK and applied when two successive samples agree, on the third CLK rise, without a new search; so CLK must run for a THR change to be seen. THR = 0 is the specification's slicer, where every row of the specification is measured.
+
+An envelope detector gives a unipolar envelope: 0 with the carrier off and V with it on. For V = 2 mV, THR = 14 puts the decision level near 1 mV above the calibrated zero, the OOK setting. With THR = 0 every off chip would sit on the decision level and read as noise makes it.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Decision level at THR = 0 (mV) | -0.050 | -0.049 | -0.050 | quiet, slow ramps |
+| Decision level at THR = 1 (mV) | 0.019 | 0.019 | 0.024 | quiet, slow ramps |
+| Decision level at THR = 14 (mV) | 0.917 | 0.905 | 0.986 | quiet, from the two above |
+| OUT edges in 2 ms, no carrier, THR = 0 | 28 | 14 | 102 | quiet, transistors |
+| the model's count | 7 | 2 | 79 | quiet, model |
+| OUT edges in 2 ms, no carrier, THR = 1 | 95 | 93 | 91 | quiet, transistors |
+| the model's count | 211 | 163 | 317 | quiet, model |
+| OUT edges in 1 ms, no carrier, THR = 14 | 0 | 0 | 0 | quiet, transistors |
+| Noise at the comparator's first stage (uV rms) | 17.2 | 15.1 | 23.4 | quiet, model |
+| OOK pattern, chips right of 16 | 16 | 16 | 16 | pattern, transistors |
+| Baseline shift at the OOK packet's end (mV) | -0.098 | -0.056 | -0.280 | pattern, transistors |
+
+The quiet bench injects the chain's own input-referred noise (its RUN .noise, as a seeded waveform, since ngspice's devices are silent in transient) and counts OUT's edges over 2 ms at THR = 0 and 1 and 1 ms at THR = 14. The model counts Rice's level crossings of the same spectrum through the fitted chain and the comparator's first stage (its second stage is a limiter), at the transistors' decision levels. At tt the model gives 4.9e+04, 4.9e+04 and 0 edges a second at THR = 0, 1 and 14, and an OOK bit error rate of 1e-119 at the OOK setting against 1e-0.4 at THR = 0 (level 0.918 mV). The stage's high-pass moves the packet's baseline toward its mean, 0.184 mV by the 16th chip in the model.
+
+![False toggles and OOK bit errors against THR](model_thr.png)
+
+OUT's edges with no carrier and the OOK bit error rate against THR (model at tt).
+
+## Overload and common-mode steps
+
+A nearby transmitter drives the stage into its rails. The feedback's DC path across each Cf brings the output back to its calibrated state with the time constant tau, which also sets the stage's high-pass. After a +-200 mV Manchester burst the +-1 mV pattern follows at once, and every chip is right again from the recovery time (overload bench). A common-mode step of the detector of +-50 mV in RUN leaves the +-1 mV input at least the margin below from the threshold, referred to the input (cal bench).
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Recovery after a +-200 mV burst (ms) | 3.72 | 3.98 | 2.24 | overload |
+| tau of the feedback's DC path, ten samples (ms) | 1.26 to 1.73 | 1.59 to 2.23 | 0.92 to 1.15 | tau |
+| Common-mode step margin (mV) | 0.862 | 0.894 | 0.815 | cal |
+
+The ten mismatch samples of each row are in the table of the project's own rows above.
+
 ## Supply current and calibration timing
 
-The supply current with the clock stopped is 6.29 uA at tt and 1.8 V, the 200 nA reference included, the worst of the calibrated zero and +-0.1 mV at the input (idle bench). Calibration takes 119.5 us from EN at 1 MHz at every corner:
+The supply current with the clock stopped is 6.72 uA at tt and 1.8 V, the 200 nA reference included, the worst of the calibrated zero and +-0.1 mV at the input (idle bench). Calibration takes 119.5 us from EN at 1 MHz at every corner:
 
 | Phase | Cycles | cal_short | cal_reset | ota_hold |
 |---|---|---|---|---|
@@ -209,8 +266,8 @@ decoupling capacitors settle in about 0.15 us, far inside START.
 
 The OTA is a two-stage Miller amplifier with an nfet_01v8_lvt input pair (mid-rail headroom at
 ss_1v62_0c, design review R4) and pfet_01v8_lvt second stage. The sign is V(OUTP) - V(OUTN) =
-+A (V(XP) - V(XN)). The current is 4.0 uA of its 4.5 uA budget: a 2.0 uA tail, 0.8 uA per side in the
-second stage and 0.4 uA in the CMFB, all from 200 nA bias units.
++A (V(XP) - V(XN)). The current is 4.4 uA of its 4.5 uA budget: a 2.0 uA tail, 0.8 uA per side in the
+second stage and 0.8 uA in the CMFB, all from 200 nA bias units.
 
 - RUN compensation: Cc = 0.18 pF and gm1 = 24.6 uA/V give GBW = gm1/(2 pi Cc) = 21.8 MHz; measured in
   place 20.5 MHz (tt), 18.8 MHz (ss, caps high), 21.5 MHz (ff), above the 12.5 MHz that the bandwidth
@@ -222,30 +279,75 @@ second stage and 0.4 uA in the CMFB, all from 200 nA bias units.
   crossover falls from about 20 MHz to 0.52 to 0.71 MHz, and Rz in series with Ch puts a zero near
   0.5 MHz that cancels the START second pole: START phase margin 91, 101 and 78 degrees.
 - Start-up: with both outputs and inputs at 0 V the reset switches hold the pair off, a latch. The
-  kickers XMK1 and XMK2 (gates at VREF) take the tail when the inputs fall well below VREF and pull
-  D1 and D2 down, which turns the second stage on (doc/failures/ota-startup-lockup.md).
+  kickers XMK1 and XMK2 take the tail when the inputs fall well below VREF and pull D1 and D2 down,
+  which turns the second stage on (doc/failures/ota-startup-lockup.md). Their gates are on VBN, 0.20
+  to 0.47 V below the pair's common mode, so that they stay off at the operating point and a
+  common-mode step at XP/XN moves no current through them (design review R31,
+  doc/failures/ota-kicker-cm-step.md).
+- First-stage loads: each side pulls 1.0 uA, of which 0.4 uA comes from two fixed VBP units and
+  0.6 uA from three CMFB-controlled units that span 0 to 1.2 uA. The fixed share is small because
+  VBP and the tail come from different reference devices (bias XMN2 and XMP1 against XMN1), so the
+  fixed load and the half-tail differ from sample to sample, and the CMFB must take up that
+  difference at every corner and in every sample, with the kickers' 0.9 uA still above the fixed
+  load at start-up (doc/failures/ota-cmfb-range.md).
 - CMFB: 4 MOhm res_high_po sense resistors, each bypassed by 150 fF, so their spread capacitance
-  cannot make a pole (design review R15). VCMS drives XMC1 against VREF and XMC3 mirrors the result
-  into 0.2 uA of the 1.0 uA load of each side. Output common mode 0.887 V (tt), 0.801 V (ss),
-  0.972 V (ff), within 18 mV of VREF.
+  cannot make a pole (design review R15). VCMS drives XMC1 against VREF, and XMC3 mirrors the
+  result 2:3 into the CMFB-controlled loads. The pair is degenerated by 400 kOhm between its split
+  tails, so that its output current reaches 1.2 uA a side while the CM loop gain stays that of a
+  plain pair into a 1:1 mirror (2.5 uA of load current per volt of output common mode). A 0.3 pF
+  capacitor across the resistor adds lead near the CM crossover against the mirror's pole. The
+  mirror units are pfet_01v8_lvt W=0.42 L=4: the kit's lvt pfet mismatch falls with L and hardly
+  with W, so a copy's error is 7.2 % sigma, against 14.3 % for the W=1.54 L=1 unit of about the same
+  gate area (`signoff sim signoff/slicer.toml mirror_unit --corner tt --samples 40`).
+- Output common mode against VREF over thirty samples (make relaxed, doc/relaxed.md): -31 to +27 mV
+  at ss_1v62_0c and -30 to +23 mV at tt at the RUN operating point, and within 0.04 mV of that value
+  at the end of START, so the search runs on the state that RUN keeps.
 
 ### Capacitor network
 
 Cin is 3 pF per side (20 MIM units of 8.51 x 8.51 um) and Cf is one unit shrunk to 8.43 x 8.43 um. The
-2 to 3 fF of the pseudo-resistor's and reset switch's capacitance across Cf bring it back to about
+2 to 3 fF of the pseudo-resistors' and reset switch's capacitance across Cf bring it back to about
 150 fF, so the gain is 19.6 to 19.8 with the OTA's finite loop gain. Cin/Cf is a ratio of like units,
 which holds to 0.03 % over the corners. The bottom plate of each MIM goes on the driven node.
 
-There is no biased junction on XP or XN (design review R7). The pseudo-resistors and reset
-switches are PMOS whose n-wells are their own side's output, so the p+ junction on XP sits at 0 V at
-the stored state. The pseudo-resistors are pfet_01v8 (not lvt) at L = 0.5, tens of GOhm even at
-70 C. The reset switches are pfet_01v8_lvt, since the gate at VSS gives only 0.81 V of drive at ss.
+The feedback's DC path has a defined resistance near zero bias (design review R32, R33). Across each
+Cf sit a pfet_01v8 and an nfet_01v8 unit (W = 0.42, L = 2), their sources and bulks on the output.
+Each gate comes from a replica of 15 such units in parallel, diode-connected with its source on the
+same output and fed 20 pA, so each unit's forward current is 1.33 pA and its conductance at zero
+bias I_F/U_T. The two together are about 1e10 Ohm, and the stage returns to its stored state with
+tau = R Cf. The tau bench measured 1.41 ms at tt, 1.80 ms at ss and 1.00 ms at ff, and 0.92 to
+2.23 ms over ten samples at each corner, inside the window of 0.5 to 4.4 ms. Away from zero bias one
+of the two conducts exponentially, whichever way XP leaves the output, so a large overload error
+goes much faster than tau. After a +-200 mV burst the +-1 mV pattern slices right again 3.72 ms
+(tt), 3.98 ms (ss) and 2.24 ms (ff) after the burst's end (overload bench, in `make signoff`). The
+high-pass corner 1/(2 pi tau) lies near 110 Hz at tt, and a run of two equal chips (160 us) droops
+by at most 20 %.
+
+The 20 pA come from the VBP unit in decades: a stack of 15 VBP units gives 15 nA, and three mirrors
+of 10 units to 1 in the same W = 2, L = 2 unit bring it down.
+
+While the input is shorted (START, RELEASE, SEARCH) each replica gets 6 nA more, so tau falls to
+about 5 us and the stage reaches its DC state before the search's first decision. The search then
+trims the state that RUN keeps, not the charge stored on Cf at release, which the pseudo-resistors
+would remove within a few ms (doc/failures/gain-stored-state-decay.md). In RUN the boost current is
+steered to VDD. The bias chain and the steered boost draw about 37 nA (idle bench, 6.33 uA at tt). A single unit
+in each resistor, rather than a stack in series fed from a decade higher, is what lets ngspice find
+the closed stage's operating point (doc/failures/gain-pseudo-resistor-stack.md).
+
+There is no biased junction on XP or XN (design review R7). The pfets sit in n-wells and the nfets
+in isolated p-wells (deep n-well at VDD) on their own side's output, so every junction on XP sits at
+0 V at the stored state. The gate-to-bulk capacitance of the 16 units ties each replica's gate to
+the output, so the gate follows the output's swing. The reset switches are pfet_01v8_lvt, since the
+gate at VSS gives only 0.81 V of drive at ss.
 
 The input short (design review R10) opens series transmission gates and joins INP, INN and both
 outer plates at one node, CMX. The envelope's current then flows through the detector's
 resistances while the outer plates sit at the detector's own common mode, so a +-20 mV envelope
 does not move them and nothing steps at release. The series gates are 2.3 kOhm at ss, 0.8 % of the
-detector's 300 kOhm (doc/failures/gain-series-switch-ss.md).
+detector's 300 kOhm (doc/failures/gain-series-switch-ss.md). An envelope still present at release
+reaches the stage while the pseudo-resistors' calibration boost relaxes (about 0.1 ms), and part of
+it is stored: 6.5 mV input-referred after a +-20 mV envelope, decaying with about 1.5 ms (unmet,
+signoff/pending envelope_cal).
 
 ### Comparator and replica bias
 
