@@ -254,22 +254,23 @@ target outside CI whose table is committed in doc/. Corners: ss is ss_1v62_0c, f
        (tt), 1.8 nA after the step (ss), and still 0.90 uA against the fixed loads' 0.4 uA with XP/XN
        at 0 V, so start-up keeps its escape.
      - cal bench: common-mode steps of +-50 mV at +-1 mV in RUN, row cm_step with ten samples at
-       each corner (CI, ``make signoff``: margin 0.744 to 0.951 mV); startup row (CI).
+       each corner (CI, ``make signoff``, extracted core: margin 0.744 to 0.951 mV); startup row (CI).
    * - R32
      - A +-200 mV burst rewrote the charge on Cf and left the chain deaf for about 7 s.
      - high
      - Weak-inversion pseudo-resistors across Cf with a defined bias: per side a pfet and an nfet,
        gates from replicas on the same output fed by pA currents divided down from VBP, about
        1e10 Ohm near zero bias and exponential for large errors.
-     - overload bench: the burst, then the +-1 mV pattern at once, row overload_recovery (CI, ``make signoff``: 2.24 to
-       3.98 ms).
+     - overload bench: the burst, then the +-1 mV pattern at once, row overload_recovery (CI,
+       ``make signoff``, extracted core: 2.24 to 3.98 ms).
    * - R33
      - A high-pass for recovery moves an OOK packet's baseline toward its mean, while a slow one
        leaves the chain deaf.
      - medium
      - tau between 0.5 and 4.4 ms, stated in the netlist beside the pseudo-resistors.
-     - tau bench, row recovery_tau with ten samples at each corner (CI; ``signoff sim signoff/slicer.toml tau
-       --samples 10``: 0.92 to 2.23 ms); pattern_ook_shift (CI, ``make signoff``: -0.280 to -0.056 mV).
+     - tau bench, row recovery_tau with ten samples at each corner (CI; ``signoff sim
+       signoff/slicer.toml tau --samples 10``, extracted core: 0.92 to 2.23 ms); pattern_ook_shift
+       (CI, ``make signoff``, extracted core: -0.280 to -0.056 mV).
    * - R34
      - A reset of Cf with the input connected stores the envelope present at release as zero; an
        overload bench with a quiet gap after the burst would pass it.

@@ -106,7 +106,7 @@ setting it stays quiet.
 
 A strong burst (a transmitter nearby) rails the stage. Weak-inversion pseudo-resistors across each Cf
 give the feedback's DC path about 1e10 Ohm near zero bias (tau 0.92 to 2.23 ms over corners and
-samples) and conduct exponentially for large errors, so after a +-200 mV burst the 2 mV pattern
+ten samples each, row recovery_tau in .ci/run, extracted core) and conduct exponentially for large errors, so after a +-200 mV burst the 2 mV pattern
 slices again within a few ms. The same tau is a high-pass near 100 Hz: an OOK packet's baseline moves
 toward its mean, by a small part of the on-level over the specification's 16 chips.
 

@@ -69,11 +69,12 @@ Cf sit a pfet_01v8 and an nfet_01v8 unit (W = 0.42, L = 2), their sources and bu
 Each gate comes from a replica of 15 such units in parallel, diode-connected with its source on the
 same output and fed 20 pA, so each unit's forward current is 1.33 pA and its conductance at zero
 bias I_F/U_T. The two together are about 1e10 Ohm, and the stage returns to its stored state with
-tau = R Cf. The tau bench measured 1.41 ms at tt, 1.80 ms at ss and 1.00 ms at ff, and 0.92 to
-2.23 ms over ten samples at each corner, inside the window of 0.5 to 4.4 ms. Away from zero bias one
+tau = R Cf. The tau bench measured 1.41 ms at tt, 1.80 ms at ss and 1.00 ms at ff (`signoff sim
+signoff/slicer.toml tau --samples 0`), and 0.92 to 2.23 ms over ten samples at each corner (.ci/run),
+both on the extracted core, inside the window of 0.5 to 4.4 ms. Away from zero bias one
 of the two conducts exponentially, whichever way XP leaves the output, so a large overload error
 goes much faster than tau. After a +-200 mV burst the +-1 mV pattern slices right again 3.72 ms
-(tt), 3.98 ms (ss) and 2.24 ms (ff) after the burst's end (overload bench, in `make signoff`). The
+(tt), 3.98 ms (ss) and 2.24 ms (ff) after the burst's end (overload bench in .ci/run, extracted core). The
 high-pass corner 1/(2 pi tau) lies near 110 Hz at tt, and a run of two equal chips (160 us) droops
 by at most 20 %.
 
